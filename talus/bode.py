@@ -120,3 +120,42 @@ def sampled_variance(network, injected, integrating, alpha, temp_k):
             terms[(capacitor, phase)] = term
             charge += term
     return charge / integrating ** 2 * residue(alpha), terms
+
+
+def feedback_factor(network, phase, output, inverting, amplifier):
+    """Capacitive division from the OTA output to its inverting input, the OTA removed and every other conductance of the phase shorted."""
+    closed = [name for name in network.phases[phase] if name != amplifier]
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for name in closed:
+        item = network.conductances[name]
+        parent[find(item.node_a)] = find(item.node_b)
+    fixed = {find(GROUND): 0.0, find(output): 1.0}
+    if len(fixed) < 2:
+        raise ValueError(f"phase {phase}: the output is shorted to ground")
+    if find(inverting) in fixed:
+        return fixed[find(inverting)]
+
+    nodes = sorted({find(n) for a, b, _ in network.capacitors.values() for n in (a, b)} | set(fixed))
+    free = [node for node in nodes if node not in fixed]
+    index = {node: k for k, node in enumerate(free)}
+    matrix = np.zeros((len(free), len(free)))
+    rhs = np.zeros(len(free))
+    for a, b, value in network.capacitors.values():
+        a, b = find(a), find(b)
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                matrix[index[here], index[here]] += value
+                if there in index:
+                    matrix[index[here], index[there]] -= value
+                elif there in fixed:
+                    rhs[index[here]] += value * fixed[there]
+    voltage = np.linalg.lstsq(matrix, rhs, rcond=None)[0]
+    return float(voltage[index[find(inverting)]])

@@ -15,6 +15,11 @@ def falling_edges(time, signal, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def rising_edges(time, signal, level):
+    """Times at which signal rises through level, interpolated."""
+    return falling_edges(time, -np.asarray(signal, dtype=float), -level)
+
+
 def p1_samples(time, out, p1, vdd):
     """OUT at each fall of P1 through half the supply."""
     time = np.asarray(time, dtype=float)

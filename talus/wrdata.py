@@ -36,3 +36,17 @@ def read(path, vectors, complex_values=False):
         else:
             columns.append(data[:, base + 1])
     return scale, columns
+
+
+def read_table(path, columns):
+    """Rows of numbers that a deck echoed to a file."""
+    path = Path(path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    if data.shape[0] == 0 or data.shape[1] != columns:
+        raise ValueError(f"{path}: expected {columns} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: not a finite number")
+    return data.T

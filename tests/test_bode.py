@@ -114,3 +114,17 @@ def test_garbled_inputs_fail():
         net.variance("c1", "p1", 300.0)
     with pytest.raises(ValueError):
         bode.residue(0.0)
+
+
+def test_feedback_factor_eq14():
+    alpha = 0.2
+    net = first_order_lowpass(alpha, 100e-12, 80e-12, 2.0)
+    h = bode.feedback_factor(net, "p2", "out", "vg", "ota_transfer")
+    assert h == pytest.approx((1 + alpha) / (1 + 2 * alpha), rel=1e-12)
+    assert bode.feedback_factor(net, "p1", "out", "vg", "ota_hold") == pytest.approx(1.0)
+
+
+def test_feedback_factor_with_input_capacitance():
+    net = first_order_lowpass(0.2, 100e-12, 80e-12, 2.0)
+    net.capacitor("cp", "vg", "0", 2e-12)
+    assert bode.feedback_factor(net, "p1", "out", "vg", "ota_hold") == pytest.approx(100 / 102, rel=1e-12)

@@ -29,3 +29,18 @@ def test_garbled_files_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
         wrdata.read(tmp_path / "none.dat", 1)
+
+
+def test_reads_echoed_table(tmp_path):
+    path = tmp_path / "table.dat"
+    path.write_text("0 55000.5 -12.5\n70 63000.25 -10\n")
+    temps, dv, offset = wrdata.read_table(path, 3)
+    assert np.allclose(temps, [0, 70]) and np.allclose(dv, [55000.5, 63000.25]) and np.allclose(offset, [-12.5, -10])
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n", "0 1 x\n", "0 1 inf\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "table.dat"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        wrdata.read_table(path, 3)

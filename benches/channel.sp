@@ -1,0 +1,37 @@
+channel error after two-point trim
+.include circuits/talus_channel.spice
+.include circuits/output_load.spice
+
+* precharge of the filter, in uV above VCM
+.param pre_uv=55000
+
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+rclk clk_src clk 1k
+ven en_src 0 {vdd}
+ren en_src en 1k
+vvcm vcm_src 0 0.8
+rvcm vcm_src vcm 1k
+
+xdut vdd 0 en clk vcm out talus_channel
+xnext out 0 cap_cmim w=36.4u l=36.4u
+
+* the retiming flip-flop starts enabled, the filter at the expected output
+.ic v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0
+
+.control
+set num_threads=1
+save v(out) v(vcm) v(xdut.p1)
+foreach celsius 0 17.5 35 52.5 70
+  option temp=$celsius
+  op
+  let dvbe_uv = (v(xdut.vbe1) - v(xdut.vbe2))*1e6
+  alterparam pre_uv = $&dvbe_uv
+  reset
+  option temp=$celsius
+  tran 20n 205u
+  wrdata channel_$celsius v(out) v(vcm) v(xdut.p1)
+end
+.endc
+.end

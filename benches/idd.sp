@@ -1,0 +1,27 @@
+channel supply current
+.include circuits/talus_channel.spice
+.include circuits/output_load.spice
+
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+rclk clk_src clk 1k
+ven en_src 0 {vdd}
+ren en_src en 1k
+vvcm vcm_src 0 0.8
+rvcm vcm_src vcm 1k
+
+xdut vdd 0 en clk vcm out talus_channel
+xnext out 0 cap_cmim w=36.4u l=36.4u
+
+.ic v(out)=0.855 v(xdut.vg)=0.8 v(xdut.xphase.s)=0
+
+.control
+set num_threads=1
+save i(vsup) v(out)
+tran 20n 205u
+meas tran idd_avg avg i(vsup) from=155u to=205u
+let idd_ua = -idd_avg*1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,73 @@
+filter core loop gain, transfer and hold phases
+.include circuits/output_load.spice
+
+.param hold=0
+
+* supply, enable and common mode
+vsup vdd 0 {vdd}
+vfc vdd vdd_fc 0
+ven en_src 0 {vdd}
+ren en_src en 1k
+vvcm vcm_src 0 0.8
+rvcm vcm_src vcm 1k
+
+* bias and base-emitter voltages
+* bench stand-in for the bias core: 1.5 uA and the diode nodes behind 9 kOhm
+ibias vdd ibias 1.5u
+vvbe1 vbe1_src 0 0.700
+rvbe1 vbe1_src vbe1 9k
+vvbe2 vbe2_src 0 0.645
+rvbe2 vbe2_src vbe2 9k
+
+* phases held static
+vp1 p1_src 0 {vdd*hold}
+rp1 p1_src p1 1k
+vp1e p1e_src 0 {vdd*hold}
+rp1e p1e_src p1e 1k
+vp2 p2_src 0 {vdd*(1-hold)}
+rp2 p2_src p2 1k
+vp2e p2e_src 0 {vdd*(1-hold)}
+rp2e p2e_src p2e 1k
+vrst rst_src 0 0
+rrst rst_src rst 1k
+
+xfc vdd_fc 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out outfb vg filter_core
+
+* output load and next stage
+xload out vdd output_load
+xnext out 0 cap_cmim w=36.4u l=36.4u
+
+* operating point through an inductor that is open at every analysis frequency
+lop out vg 1e12
+
+* loop break between out and outfb
+vprobe outfb out dc 0 ac 1
+iprobe 0 out dc 0 ac 0
+
+.control
+set num_threads=1
+save all @n.xfc.xota.xm1.nsg13_hv_pmos[gm]
+
+op
+let vout_op_mv = (v(out) - v(vcm))*1e3
+let idd_ota_ua = i(vfc)*1e6
+let gm_us = @n.xfc.xota.xm1.nsg13_hv_pmos[gm]*1e6
+print vout_op_mv idd_ota_ua gm_us
+
+ac dec 40 10 1g
+wrdata loop_transfer_v.dat v(out) v(outfb)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 10 1g
+wrdata loop_transfer_i.dat i(vprobe)
+
+alterparam hold=1
+reset
+ac dec 40 10 1g
+wrdata loop_hold_v.dat v(out) v(outfb)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 10 1g
+wrdata loop_hold_i.dat i(vprobe)
+.endc
+.end

@@ -1,0 +1,59 @@
+phase generator sequence
+
+* supply, phase generator on its own meter
+vsup vdd 0 {vdd}
+vphase vdd vdd_phase 0
+
+* clock, 100 kHz
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
+rclk clk_src clk 1k
+
+* enable
+* up in clk high at 12 us, down in clk low at 57 us, up in clk low at 76 us, down in clk high at 122 us,
+* up 0.5 ns before the clk rise at 140 us and down 0.5 ns after the clk fall at 185 us (50 % points)
+ven en_src 0 pwl(0 0 12u 0 12.005u {vdd} 57u {vdd} 57.005u 0 76u 0 76.005u {vdd} 122u {vdd} 122.005u 0
++ 139.9995u 0 140.0045u {vdd} 185.0005u {vdd} 185.0055u 0)
+ren en_src en 1k
+
+* filter core inputs
+vvbe1 vbe1_src 0 0.70
+rvbe1 vbe1_src vbe1 9k
+vvbe2 vbe2_src 0 0.64
+rvbe2 vbe2_src vbe2 9k
+vvcm vcm_src 0 0.8
+rvcm vcm_src vcm 1k
+ibias vdd ibias 1.5u
+
+xphase vdd_phase 0 en clk p1 p1e p2 p2e rst phase_gen
+xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
+
+* wire loads between blocks
+xwp1 p1 0 cparasitic c=30f
+xwp1e p1e 0 cparasitic c=30f
+xwp2 p2 0 cparasitic c=30f
+xwp2e p2e 0 cparasitic c=30f
+xwrst rst 0 cparasitic c=20f
+xwclk clk 0 cparasitic c=40f
+xwen en 0 cparasitic c=40f
+
+* operating point aids
+* The filter core's capacitor plates float with every switch open, so each node gets 10 TOhm to ground,
+* and the phase outputs get their disabled levels as a first guess; neither changes the solution.
+.option rshunt=1e13
+.nodeset v(p1)=0 v(p1e)=0 v(p2)=0 v(p2e)=0 v(rst)={vdd}
+
+.control
+set num_threads=1
+save v(clk) v(en) v(p1) v(p1e) v(p2) v(p2e) v(rst) i(vphase)
+
+* a 2 ns ceiling on the step puts a point inside every 3 ns lead; edges themselves take far shorter steps
+tran 1n 200u 0 2n
+
+meas tran idd_run avg i(vphase) from=0 to=200u
+meas tran idd_on avg i(vphase) from=20u to=50u
+let idd_phase_ua = idd_run*1e6
+let idd_active_ua = idd_on*1e6
+print idd_phase_ua idd_active_ua
+wrdata phases.dat v(clk) v(en) v(p1) v(p1e) v(p2) v(p2e) v(rst)
+.endc
+.end

@@ -1,0 +1,36 @@
+channel supply sensitivity, 2.7 V against 3.6 V
+.include circuits/talus_channel.spice
+.include circuits/output_load.spice
+
+.param supply=2.7
+.param pre_uv=55000
+
+vsup vdd_src 0 {supply}
+rsup vdd_src vdd 1
+vclk clk_src 0 pulse(0 {supply} 5u 5n 5n 4.995u 10u)
+rclk clk_src clk 1k
+ven en_src 0 {supply}
+ren en_src en 1k
+vvcm vcm_src 0 0.8
+rvcm vcm_src vcm 1k
+
+xdut vdd 0 en clk vcm out talus_channel
+xnext out 0 cap_cmim w=36.4u l=36.4u
+
+.ic v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0
+
+.control
+set num_threads=1
+save v(out) v(vcm) v(xdut.p1)
+foreach level 2.7 3.6
+  alterparam supply = $level
+  reset
+  op
+  let dvbe_uv = (v(xdut.vbe1) - v(xdut.vbe2))*1e6
+  alterparam pre_uv = $&dvbe_uv
+  reset
+  tran 20n 205u
+  wrdata supply_$level v(out) v(vcm) v(xdut.p1)
+end
+.endc
+.end

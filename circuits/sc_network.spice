@@ -1,0 +1,61 @@
+.subckt sc_network vbe1 vbe2 vcm vg outfb p1 p1e p2 p2e rst vss
+* bottom-plate switches
+xs1 vbe1 p1 c1b vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u    ; gon above 5 gm at slow_cold
+xs2 vbe2 p2 c1b vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xs7 vcm p1 c2b vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xs8 outfb p2 c2b vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* early top-plate switches
+* keep s3 to s6 equal and without dummies: the charge s3 leaves on c1 is taken back by s4, and s5 pairs with s6 likewise
+xs3 vcm p1e c1t vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xs4 vg p2e c1t vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xs5 vcm p1e c2t vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xs6 vg p2e c2t vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* reset
+xsr1 vcm rst vg vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr2 vcm rst outfb vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* c1, 20 pF
+xc1_1 c1t c1b cap_cmim w=57.68u l=57.68u
+xc1_2 c1t c1b cap_cmim w=57.68u l=57.68u
+xc1_3 c1t c1b cap_cmim w=57.68u l=57.68u
+xc1_4 c1t c1b cap_cmim w=57.68u l=57.68u
+
+* c2, 20 pF
+xc2_1 c2t c2b cap_cmim w=57.68u l=57.68u
+xc2_2 c2t c2b cap_cmim w=57.68u l=57.68u
+xc2_3 c2t c2b cap_cmim w=57.68u l=57.68u
+xc2_4 c2t c2b cap_cmim w=57.68u l=57.68u
+
+* c, 100 pF
+xc_1 vg outfb cap_cmim w=57.68u l=57.68u
+xc_2 vg outfb cap_cmim w=57.68u l=57.68u
+xc_3 vg outfb cap_cmim w=57.68u l=57.68u
+xc_4 vg outfb cap_cmim w=57.68u l=57.68u
+xc_5 vg outfb cap_cmim w=57.68u l=57.68u
+xc_6 vg outfb cap_cmim w=57.68u l=57.68u
+xc_7 vg outfb cap_cmim w=57.68u l=57.68u
+xc_8 vg outfb cap_cmim w=57.68u l=57.68u
+xc_9 vg outfb cap_cmim w=57.68u l=57.68u
+xc_10 vg outfb cap_cmim w=57.68u l=57.68u
+xc_11 vg outfb cap_cmim w=57.68u l=57.68u
+xc_12 vg outfb cap_cmim w=57.68u l=57.68u
+xc_13 vg outfb cap_cmim w=57.68u l=57.68u
+xc_14 vg outfb cap_cmim w=57.68u l=57.68u
+xc_15 vg outfb cap_cmim w=57.68u l=57.68u
+xc_16 vg outfb cap_cmim w=57.68u l=57.68u
+xc_17 vg outfb cap_cmim w=57.68u l=57.68u
+xc_18 vg outfb cap_cmim w=57.68u l=57.68u
+xc_19 vg outfb cap_cmim w=57.68u l=57.68u
+xc_20 vg outfb cap_cmim w=57.68u l=57.68u
+
+* bottom-plate and wiring loads
+* estimates of about 1 % of each array to substrate until the array is extracted
+xpc1b c1b vss cparasitic c=200f
+xpc2b c2b vss cparasitic c=200f
+xpoutfb outfb vss cparasitic c=1p
+xpc1t c1t vss cparasitic c=20f
+xpc2t c2t vss cparasitic c=20f
+xpvg vg vss cparasitic c=30f
+.ends sc_network

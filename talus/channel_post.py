@@ -1,0 +1,46 @@
+"""Settled outputs of the channel bench, their readings and the error after trim."""
+
+import numpy as np
+
+from talus import conversion, settling, wrdata
+from talus.figures import emit, fail
+
+
+def settled_output(path):
+    """Extrapolated V(OUT) - V(VCM) and the last sample's distance from it."""
+    time, (out, vcm, p1) = wrdata.read(path, 3)
+    _, samples = settling.p1_samples(time, out - vcm, p1, np.max(p1))
+    if samples.size < 15:
+        raise ValueError(f"{path}: only {samples.size} P1 samples")
+    settled = settling.settled_value(samples)
+    return settled, samples[-1] - settled
+
+
+def label(temp_c):
+    return f"{temp_c:g}".replace(".", "p")
+
+
+def main():
+    folder = wrdata.run_dir()
+    try:
+        outputs, residues = [], []
+        for temp_c in conversion.TEMPS_C:
+            settled, residue = settled_output(folder / f"channel_{temp_c:g}")
+            outputs.append(settled)
+            residues.append(residue)
+        readings = conversion.nominal_reading_c(np.array(outputs))
+        trim = conversion.trim_error_c(conversion.TEMPS_C, readings)
+        raw = conversion.raw_error_c(conversion.TEMPS_C, readings)
+    except ValueError as error:
+        fail(str(error))
+
+    for temp_c, output, reading in zip(conversion.TEMPS_C, outputs, readings):
+        emit(f"out_{label(temp_c)}c_mv", output * 1e3)
+        emit(f"reading_{label(temp_c)}c", reading)
+    emit("precharge_residue_uv", max(abs(r) for r in residues) * 1e6)
+    emit("raw_error_c", raw)
+    emit("trim_error_c", abs(trim))
+
+
+if __name__ == "__main__":
+    main()

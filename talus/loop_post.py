@@ -1,0 +1,33 @@
+"""Loop gain of the filter core in the transfer and hold phases."""
+
+import numpy as np
+
+from talus import loopgain, wrdata
+from talus.figures import emit, fail
+
+
+def phase_margins(folder, phase):
+    freq, (v_out, v_outfb) = wrdata.read(folder / f"loop_{phase}_v.dat", 2, complex_values=True)
+    freq_i, (i_probe,) = wrdata.read(folder / f"loop_{phase}_i.dat", 1, complex_values=True)
+    if not np.allclose(freq.real, freq_i.real):
+        raise ValueError(f"{phase}: the two injections use different frequencies")
+    gain = loopgain.loop_gain(loopgain.voltage_ratio(v_out, v_outfb), loopgain.current_ratio(i_probe))
+    return loopgain.margins(freq.real, gain)
+
+
+def main():
+    folder = wrdata.run_dir()
+    try:
+        transfer = phase_margins(folder, "transfer")
+        hold = phase_margins(folder, "hold")
+    except ValueError as error:
+        fail(str(error))
+    emit("pm_deg", transfer["pm_deg"])
+    emit("ugf_hz", transfer["ugf_hz"])
+    emit("gain_db", transfer["gain_db"])
+    emit("pm_hold_deg", hold["pm_deg"])
+    emit("ugf_hold_hz", hold["ugf_hz"])
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,28 @@
+"""Settling of the output after enable, to within 0.1 C."""
+
+from talus import conversion, settling, wrdata
+from talus.figures import emit, fail
+
+BAND_C = 0.1
+
+
+def main():
+    folder = wrdata.run_dir()
+    try:
+        time, (out, vcm, p1, en) = wrdata.read(folder / "settle.dat", 4)
+        edges, samples = settling.p1_samples(time, out - vcm, p1, max(p1))
+        start = settling.rising_edges(time, en, 0.5 * max(en))
+        if start.size != 1:
+            raise ValueError(f"expected one enable edge, found {start.size}")
+        final = settling.settled_value(samples)
+        band = BAND_C * conversion.SLOPE_V_PER_K
+        settle_s = settling.settling_time(edges, samples, start[0], final, band)
+    except ValueError as error:
+        fail(str(error))
+    emit("final_mv", final * 1e3)
+    emit("samples", len(samples))
+    emit("settle_us", settle_s * 1e6)
+
+
+if __name__ == "__main__":
+    main()
