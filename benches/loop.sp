@@ -11,13 +11,8 @@ ren en_src en 1k
 vvcm vcm_src 0 0.8
 rvcm vcm_src vcm 1k
 
-* bias and base-emitter voltages
-* bench stand-in for the bias core: 1.5 uA and the diode nodes behind 9 kOhm
-ibias vdd ibias 1.5u
-vvbe1 vbe1_src 0 0.700
-rvbe1 vbe1_src vbe1 9k
-vvbe2 vbe2_src 0 0.645
-rvbe2 vbe2_src vbe2 9k
+* bias core
+xcore vdd 0 en vbe1 vbe2 ibias ptat_core
 
 * phases held static
 vp1 p1_src 0 {vdd*hold}
@@ -46,7 +41,7 @@ iprobe 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-save all @n.xfc.xota.xm1.nsg13_hv_pmos[gm]
+save v(out) v(outfb) v(vcm) i(vprobe) i(vfc) @n.xfc.xota.xm1.nsg13_hv_pmos[gm]
 
 op
 let vout_op_mv = (v(out) - v(vcm))*1e3

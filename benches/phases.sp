@@ -9,10 +9,11 @@ vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
 rclk clk_src clk 1k
 
 * enable
-* up in clk high at 12 us, down in clk low at 57 us, up in clk low at 76 us, down in clk high at 122 us,
-* up 0.5 ns before the clk rise at 140 us and down 0.5 ns after the clk fall at 185 us (50 % points)
+* up at 12 us in clk high, down at 57 us in clk low, up at 76 us in clk low, down at 122 us in clk high;
+* up 0.16 ns after the clk rise at 140 us, just inside the retiming decision point at tt, and down 0.5 ns after
+* the clk fall at 185 us (50 % points)
 ven en_src 0 pwl(0 0 12u 0 12.005u {vdd} 57u {vdd} 57.005u 0 76u 0 76.005u {vdd} 122u {vdd} 122.005u 0
-+ 139.9995u 0 140.0045u {vdd} 185.0005u {vdd} 185.0055u 0)
++ 140.00016u 0 140.00516u {vdd} 185.0005u {vdd} 185.0055u 0)
 ren en_src en 1k
 
 * filter core inputs
@@ -37,8 +38,8 @@ xwclk clk 0 cparasitic c=40f
 xwen en 0 cparasitic c=40f
 
 * operating point aids
-* The filter core's capacitor plates float with every switch open, so each node gets 10 TOhm to ground,
-* and the phase outputs get their disabled levels as a first guess; neither changes the solution.
+* the filter core's capacitor plates float with every switch open, so each node gets 10 TOhm to ground,
+* and the phase outputs get their disabled levels as a first guess; neither changes the solution
 .option rshunt=1e13
 .nodeset v(p1)=0 v(p1e)=0 v(p2)=0 v(p2e)=0 v(rst)={vdd}
 

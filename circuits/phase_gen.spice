@@ -1,15 +1,15 @@
 .subckt phase_gen vdd vss en clk p1 p1e p2 p2e rst
 
 * clock schmitt trigger
-xmsp1 sp clk vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; pmos at 1/4 the nmos current density, 3:1 for a mid-rail trip
+xmsp1 sp clk vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; 3:1 against the 4:1 nmos to pmos density of the table, trips at 1.85 V up
 xmsp2 ckn clk sp vdd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmsp3 sp ckn vss vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; feedback a third of the stack sets about 0.4 V of hysteresis
+xmsp3 sp ckn vss vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; feedback at a third of the stack, 0.45 V of hysteresis at tt
 xmsn1 sn clk vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsn2 ckn clk sn vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsn3 sn ckn vdd vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * clock buffers
-xmcp1 ck ckn vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; logic pmos three times the nmos for a mid-rail trip
+xmcp1 ck ckn vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; logic pmos, 8.5 against 34 uA/um for the nmos at gm/ID 4 in the table
 xmcn1 ck ckn vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; logic nmos, near the least width
 xmcp2 ckb ck vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmcn2 ckb ck vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -47,11 +47,11 @@ xmfn10 s ckb sf vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.
 xmfp10 s ck sf vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset output
-xmrp1 rst q vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; drives two reset gates and their route in about 2 ns
+xmrp1 rst q vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; drives two reset gates and their route in under 1 ns
 xmrn1 rst q vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * first phase flag
-* P2 waits for a P1 seen since EN, so a late retiming decision can only shorten the first P1.
+* p2 waits for a p1 seen since en, so a late retiming decision can only shorten the first p1
 xmgp1 gy clr vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgp2 seen gb gy vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgn1 seen clr vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -82,13 +82,14 @@ xmln3 a2 r2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.
 xmln4 a2 x1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * phase 1 outputs
+* p1 is a1 held on by its delayed copy, so it falls one rc delay after p1e
 xmhp1 a1n a1 vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmhn1 a1n a1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmhp2 p1e a1n vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; drives two 4 um switch gates and their route in about 2 ns
+xmhp2 p1e a1n vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; two switch gates and 30 fF of route, 0.3 ns rise at tt
 xmhn2 p1e a1n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xre1 a1n e1 vss rppd w=0.5u l=95u                                                          ; 49 kohm
-xce1 e1 vss cap_cmim w=10u l=10u                                                           ; 150 fF, 5 ns lead at tt
-xmhp3 a1d e1 vdd vdd sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u        ; long channel holds the crowbar current of the slow edge near 5 uA
+xre1 a1n e1 vss rppd w=0.5u l=95u                                                          ; 49 kohm, lead well above the cell delays it races
+xce1 e1 vss cap_cmim w=10u l=10u                                                           ; 150 fF, lead 7.4 ns at tt and 6.4 ns at fast_hot
+xmhp3 a1d e1 vdd vdd sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u        ; l = 2 um holds the crowbar of the slow edge to a few uA (6.6 uA/um at gm/ID 4)
 xmhn3 a1d e1 vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmhp4 hy1 a1 vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmhp5 p1n a1d hy1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -98,10 +99,11 @@ xmhp6 p1 p1n vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.6
 xmhn6 p1 p1n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * phase 1 non-overlap delay
+* sense p1 at the pin, so that the gap covers the driver and its load
 xmkp1 k1 p1 vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmkn1 k1 p1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrk1 k1 d1 vss rppd w=0.5u l=190u                                                          ; 98 kohm
-xck1 d1 vss cap_cmim w=13u l=13u                                                           ; 250 fF, 17 ns at tt, 10 ns left at fast_hot
+xck1 d1 vss cap_cmim w=13u l=13u                                                           ; 250 fF, gap 21 ns at tt, 18 ns at fast_hot, 26 ns at slow_cold
 xmkp2 x1 d1 vdd vdd sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmkn2 x1 d1 vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcx1 x1 vss cparasitic c=3f          ; cross-coupling route

@@ -7,19 +7,22 @@ xmid1 end enb vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u p
 xmid2 end enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * power-down clamps
-xmoffy y en vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* the mirror clamp takes end rather than en, so an en that sits below vdd cannot open it
+xmoffy y end vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmoffa a enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bipolar pair
-xq1 vbe1 vbe1 vss vss npn13G2
-xq2a vbe2 vbe2 vss vss npn13G2
-xq2b vbe2 vbe2 vss vss npn13G2
-xq2c vbe2 vbe2 vss vss npn13G2
-xq2d vbe2 vbe2 vss vss npn13G2
-xq2e vbe2 vbe2 vss vss npn13G2
-xq2f vbe2 vbe2 vss vss npn13G2
-xq2g vbe2 vbe2 vss vss npn13G2
-xq2h vbe2 vbe2 vss vss npn13G2
+* selft=0 on every unit: the core dissipates about 2 uW, a few mK of rise, while the
+* thermal node turns NaN at zero current and stops every operating point from the off state
+xq1 vbe1 vbe1 vss vss npn13G2 selft=0
+xq2a vbe2 vbe2 vss vss npn13G2 selft=0
+xq2b vbe2 vbe2 vss vss npn13G2 selft=0
+xq2c vbe2 vbe2 vss vss npn13G2 selft=0
+xq2d vbe2 vbe2 vss vss npn13G2 selft=0
+xq2e vbe2 vbe2 vss vss npn13G2 selft=0
+xq2f vbe2 vbe2 vss vss npn13G2 selft=0
+xq2g vbe2 vbe2 vss vss npn13G2 selft=0
+xq2h vbe2 vbe2 vss vss npn13G2 selft=0
 xr1 rtop vbe2 vss rppd w=1u l=73.5u                      ; 19 kohm, 2.95 uA at tt
 xwq2 vbe2 vss cparasitic c=10f                           ; emitter row of q2
 
@@ -42,12 +45,12 @@ xm9 c3 y vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     
 xm10 ibias x c3 c3 sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * start-up
-* the edge of end lifts s through xck, and xmsi then pulls the mirror gate toward the
-* nmos gate until the rising core current lifts a and xmss empties s
-xck end s cap_cmim w=5u l=5u                              ; 37 fF against about 12 fF on s
-xmsk s vdd vdd vdd sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; off, its leakage outweighs that of xmsr and xmss while the core is dead
+* the edge of end lifts s through xck, and xmsi then pulls the cascode gate toward the
+* nmos gate until q1 conducts and xmss empties s
+xck s end cap_cmim w=5u l=5u                              ; 37 fF against under 10 fF on s, bottom plate on the driven side
+xmsk s vdd vdd vdd sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; off, its leakage outweighs that of xmsr and xmss, so s drifts up if the core ever dies
 xmsr s enb vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmss s a vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmsi y s a vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmss s vbe1 vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsi x s a vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends ptat_core

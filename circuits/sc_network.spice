@@ -1,16 +1,21 @@
 .subckt sc_network vbe1 vbe2 vcm vg outfb p1 p1e p2 p2e rst vss
 * bottom-plate switches
-xs1 vbe1 p1 c1b vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u    ; gon above 5 gm at slow_cold
-xs2 vbe2 p2 c1b vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xs7 vcm p1 c2b vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xs8 outfb p2 c2b vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xs1 vbe1 p1 c1b vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; gon 5.6 gm at slow_cold and fast_hot, least charge above 5 gm
+xs2 vbe2 p2 c1b vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs7 vcm p1 c2b vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5.08u    ; gon 5.9 gm at slow_cold and fast_hot
+xs8 outfb p2 c2b vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 
 * early top-plate switches
-* keep s3 to s6 equal and without dummies: the charge s3 leaves on c1 is taken back by s4, and s5 pairs with s6 likewise
-xs3 vcm p1e c1t vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xs4 vg p2e c1t vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xs5 vcm p1e c2t vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xs6 vg p2e c2t vss sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xs3 vcm p1e c1t vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xs4 vg p2e c1t vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xs5 vcm p1e c2t vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xs6 vg p2e c2t vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+
+* top-plate dummies
+* take the plates' share of the s3 and s5 charge back out of vg, because s4 and s6 return nearly
+* all of their own charge to the stiff virtual ground and do not cancel it. The size is set on the supply bench.
+xd1 c1t p2 c1t vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xd2 c2t p2 c2t vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * reset
 xsr1 vcm rst vg vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -50,8 +55,8 @@ xc_18 vg outfb cap_cmim w=57.68u l=57.68u
 xc_19 vg outfb cap_cmim w=57.68u l=57.68u
 xc_20 vg outfb cap_cmim w=57.68u l=57.68u
 
-* bottom-plate and wiring loads
-* estimates of about 1 % of each array to substrate until the array is extracted
+* plate and wiring loads
+* bottom plates at about 1 % of their array to substrate, an estimate until the array is extracted
 xpc1b c1b vss cparasitic c=200f
 xpc2b c2b vss cparasitic c=200f
 xpoutfb outfb vss cparasitic c=1p

@@ -7,6 +7,8 @@ against .noise runs of the filter core held in that phase.
 
 import math
 
+import numpy as np
+
 from talus import bode, conversion
 from talus.figures import emit, fail
 from talus.spice import Runner, values
@@ -14,7 +16,7 @@ from talus.spice import Runner, values
 KELVIN = 273.15
 INDUCTOR_H = 1e9
 NOISE_BAND = "dec 20 1k 10g"
-SOURCE_FREQS = (1e5, 3e5, 1e6)
+SOURCE_FREQS = (1e5, 2e5, 5e5, 1e6, 2e6, 5e6)
 OTA_FREQS = (2e5, 5e5, 1e6, 2e6)
 OFFSET_LIMIT_V = 10e-3
 
@@ -104,7 +106,7 @@ def vbe_sources(runner):
         for freq in SOURCE_FREQS:
             tag = f"{node}_{int(freq)}"
             lines += [f"noise v({node}) vnref lin 1 {freq} {freq}",
-                      f"let sv_{tag} = onoise_spectrum[0]^2", f"print sv_{tag}",
+                      f"let sv_{tag} = onoise_spectrum^2", f"print sv_{tag}",
                       f"alter iinj_{node} ac = 1", f"ac lin 1 {freq} {freq}",
                       f"let z_{tag} = real(v({node}))", f"print z_{tag}", f"alter iinj_{node} ac = 0"]
     log = runner.run("noise_core", body, "\n".join(lines))
@@ -116,27 +118,34 @@ def vbe_sources(runner):
     kt4 = 4 * conversion.BOLTZMANN * (runner.temp_c + KELVIN)
     sources = {}
     for node in ("vbe1", "vbe2"):
-        thetas = [found[f"sv_{node}_{int(f)}"] / (kt4 * found[f"z_{node}_{int(f)}"]) for f in SOURCE_FREQS]
-        resistance = found[f"z_{node}_{int(SOURCE_FREQS[1])}"]
-        sources[node] = (resistance, thetas[1], thetas)
+        resistances = [found[f"z_{node}_{int(f)}"] for f in SOURCE_FREQS]
+        thetas = [found[f"sv_{node}_{int(f)}"] / (kt4 * r) for f, r in zip(SOURCE_FREQS, resistances)]
+        sources[node] = (resistances, thetas)
     return sources
+
+
+def at_frequency(freq, values_at_grid):
+    """Log-frequency interpolation on the source grid, held at its ends."""
+    grid = [math.log(f) for f in SOURCE_FREQS]
+    return float(np.interp(math.log(freq), grid, values_at_grid))
 
 
 def ota_block(runner):
     """Gm from the short-circuit output current and gamma from the input-referred noise floor."""
-    bench = SUPPLIES.replace("vvcm vcm_src 0 0.8\n", "") + """xcore vdd 0 en vbe1 vbe2 ibias ptat_core
+    bench = SUPPLIES.replace("vvcm vcm_src 0 0.8\nrvcm vcm_src vcm 1k\n", "") + """xcore vdd 0 en vbe1 vbe2 ibias ptat_core
 vinp inp 0 dc 0.8 ac 1
 xota vdd 0 en inp inn out ibias ota
-lfb out inn {inductor}
-"""
-    short = bench.format(inductor=INDUCTOR_H) + "cshort out outm 1\nvam outm 0 dc 0\n"
+lfb out inn INDUCTOR
+cinn inn 0 1
+""".replace("INDUCTOR", str(INDUCTOR_H))
+    short = bench + "cshort out outm 1\nvam outm 0 dc 0\n"
     log = runner.run("noise_ota_gm", short, "op\nac lin 1 1e4 1e4\nlet gm_ota = abs(i(vam))\nprint gm_ota")
     gm = values(log, ["gm_ota"])["gm_ota"]
 
-    loaded = bench.format(inductor=INDUCTOR_H) + "xload out vdd output_load\n"
+    loaded = bench + "xload out vdd output_load\n"
     lines = ["op"]
     for freq in OTA_FREQS:
-        lines += [f"noise v(out) vinp lin 1 {freq} {freq}", f"let sin_{int(freq)} = inoise_spectrum[0]^2",
+        lines += [f"noise v(out) vinp lin 1 {freq} {freq}", f"let sin_{int(freq)} = inoise_spectrum^2",
                   f"print sin_{int(freq)}"]
     log = runner.run("noise_ota_gamma", loaded, "\n".join(lines))
     found = values(log, [f"sin_{int(f)}" for f in OTA_FREQS])
@@ -168,8 +177,11 @@ def held_phase(runner, phase):
     return values(log, list(names) + [f"var_{p}" for p in probes])
 
 
-def network(point, gm, gamma, sources, temp_k):
+def network(points, gm, gamma, sources, temp_k):
     """Fig. 4 inspection of the filter core as simulated: every capacitor, switch and source."""
+    point = points["p2"]
+    phase_of = {"s1": "p1", "s2": "p2"}
+    branch_theta = {}
     net = bode.Network()
     net.capacitor("c1", "c1b", "c1t", point["c1"])
     net.capacitor("c2", "c2t", "c2b", point["c2"])
@@ -184,10 +196,15 @@ def network(point, gm, gamma, sources, temp_k):
         net.conductance(name, a, b)
     net.conductance("vcm_source", "vcm", "0")
 
-    # each vbe branch is its switch in series with the core's node, at their resistance-weighted temperature
+    # each vbe branch is its switch in series with the core's node, at their resistance-weighted temperature;
+    # the core's noise is not white, so its temperature is read at the pole that the branch forms with c1
     for switch, node in (("s1", "vbe1"), ("s2", "vbe2")):
-        resistance, theta, _ = sources[node]
-        r_switch = 1.0 / point[f"g_{switch}"]
+        resistances, thetas = sources[node]
+        r_switch = 1.0 / points[phase_of[switch]][f"g_{switch}"]
+        resistance = at_frequency(1e6, resistances)
+        pole_hz = 1.0 / (2 * math.pi * (r_switch + resistance) * point["c1"])
+        theta = at_frequency(pole_hz, thetas)
+        branch_theta[node] = (resistance, theta, pole_hz)
         net.conductance(f"{node}_branch", "c1b", "0", (r_switch + theta * resistance) / (r_switch + resistance))
 
     net.conductance("ota_p1", "out", "0", gamma)
@@ -199,7 +216,7 @@ def network(point, gm, gamma, sources, temp_k):
         h = bode.feedback_factor(net, phase, "out", "vg", f"ota_{phase}")
         heights[phase] = h
         net.conductances[f"ota_{phase}"] = bode.Conductance(f"ota_{phase}", "out", "0", gamma / h)
-    return net, heights
+    return net, heights, branch_theta
 
 
 def main():
@@ -217,7 +234,7 @@ def main():
         if abs(point["vout_op"]) > OFFSET_LIMIT_V:
             fail(f"{phase}: V(OUT) - V(VCM) = {point['vout_op'] * 1e3:.2f} mV at the operating point")
 
-    net, heights = network(points["p2"], gm, gamma, sources, temp_k)
+    net, heights, branches = network(points, gm, gamma, sources, temp_k)
     alpha = points["p2"]["c1"] / points["p2"]["c"]
     sampled, terms = bode.sampled_variance(net, ["c1", "c2"], points["p2"]["c"], alpha, temp_k)
     direct = net.variance("cout", "p1", temp_k)
@@ -246,10 +263,10 @@ def main():
     emit("gon_min_us", gon * 1e6)
     emit("gon_over_hgm", gon / (heights["p1"] * gm))
     emit("c_load_pf", points["p1"]["c_load"] * 1e12)
-    for node, (resistance, theta, spread) in sources.items():
+    for node, (resistance, theta, pole_hz) in branches.items():
         emit(f"r_{node}_kohm", resistance / 1e3)
         emit(f"theta_{node}", theta)
-        emit(f"theta_{node}_spread", max(spread) - min(spread))
+        emit(f"pole_{node}_khz", pole_hz / 1e3)
     emit("sampled_uv_est", math.sqrt(sampled) * 1e6)
     emit("direct_uv_est", math.sqrt(direct) * 1e6)
     emit("out_p1_noise_uv", math.sqrt(points["p1"]["var_out"]) * 1e6)

@@ -166,9 +166,11 @@ def test_post_prints_figures(tmp_path):
     write_dat(tmp_path / "phases.dat", time, waves)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "violations = 0" in result.stdout
-    assert "gap_ns = 15.0" in result.stdout
-    assert "first_phase_ok = 1" in result.stdout
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["violations"]) == 0
+    assert float(figures["gap_ns"]) == pytest.approx(15.0, abs=0.05)
+    assert float(figures["lead_ns"]) == pytest.approx(5.0, abs=0.05)
+    assert float(figures["first_phase_ok"]) == 1
 
 
 def test_post_fails_on_missing_file(tmp_path):

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan of the channel was reviewed against the specification before any circuit was drawn, and again after a second reading of the plan. Each finding below was worked as a concrete case. The table keeps the failing case, its severity, the fix taken and the bench or run that covers it. Figures quoted here come from the schematic runs named in the last column.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Each block at its own supply share still failed the supply row. An OTA offset coefficient of 20 µV/V is doubled at OUT by (1 + C1/C2), 0.22 C/V, and a core ratio coefficient of 0.1 %/V costs 0.165 C/V at 343 K. The sum was 0.64 C/V at fast_hot.
+     - breaks a binding row
+     - Shares set to OTA offset ≤ 5 µV/V, core ratio ≤ 0.08 %/V, switch charge ≤ 0.18 C/V, settling 0.07 C/V, each at its worst corner, 0.44 C/V in all.
+     - Row supply at every corner (supply bench); the core bench prints ratio_ppm_per_v.
+   * - 2
+     - Eq. 21 assumes α ≪ 1. At α = 0.2 the direct noise taken by Eq. 10 at OUT in the read phase is larger, and the noise row was within 4 % of its limit.
+     - row at risk
+     - Direct term taken from Eq. 10 at OUT at the end of P1. C_L raised to 80 pF as an sg13_hv MOS capacitor.
+     - Row noise; the noise bench prints direct_uv_est beside out_p1_noise_uv, the .noise at OUT in the P1 state.
+   * - 3
+     - C1 is fed through the VBE nodes, whose resistance and noise temperature differ from a switch at T, so .noise on C1 misses Eq. 12a and Eq. 15a by 37 to 43 %.
+     - breaks binding rows
+     - The Fig. 4 inspection carries each VBE node's source resistance and noise temperature, from a .noise run of the core at the row's temperature, as an excess term in series with its switch.
+     - Rows bode_phase1 and bode_phase2 (worst capacitor of each phase).
+   * - 4
+     - The npn13G2 card has NF = 1.018 with TNF = 1.5e-4/K. The reading is several degrees high before trim, and TNF leaves curvature after trim.
+     - breaks a binding row
+     - NF(T) is a line of the error budget (0.18 C). The model, when built, takes NF(T) from the core's block run.
+     - channel bench prints raw_error_c; the model row is pending.
+   * - 5
+     - A non-overlap latch alone does not remember in which half of CLK EN arrived, so P2 could come first and dump stale charge. A retiming flip-flop is bistable at an operating point and has a metastable window.
+     - breaks the phases row
+     - EN is retimed by a master-slave flip-flop on the rising CLK edge that EN low clears. P2 is further held until a P1 has been seen since EN, so a late decision can only shorten the first P1.
+     - Row phases: EN raised and dropped once in each CLK half and once within 1 ns of an edge.
+   * - 6
+     - A single voltage probe between OUT and OUTFB reads the loop gain high because OUTFB is loaded by OUT, and an open break on OUTFB drops 17 pF of real load.
+     - can pass a failing loop
+     - Double injection at the OUT to OUTFB break with every capacitor in place, in the transfer and the hold phase.
+     - Row phase_margin; tests/test_loopgain.py checks the double injection against the return ratio of a nodal solution and shows the single probe reading high.
+   * - 7
+     - The plan left the core's diode resistance out of the settling of C1. With low Gm and wcs rppd the slowest mode was 4.9 time constants and its residue moved with the switch overdrive.
+     - breaks a budget
+     - Branch current 3 µA, Gm ≥ 150 µS at slow_cold, settling share of 0.07 C/V in the supply budget.
+     - Row supply; the loop bench prints ugf_hz at every corner.
+   * - 8
+     - The CPU time of a signoff run was counted at 60 s per transient without a measurement.
+     - budget wrong
+     - A 20-cycle channel transient at tt is timed before the benches are written, and each bench's CPU time is recorded below.
+     - Bench times below.
+   * - 9
+     - With the switches held in a phase, VG has no DC path, so the OTA sits open-loop at the noise operating point.
+     - minor
+     - The noise, loop and mismatch benches set the operating point through an inductor from OUT to VG, open at every analysis frequency.
+     - The noise bench prints vout_op_mv and fails beyond 10 mV.
+   * - 10
+     - The 6 × 6 MIM array holds 36 units with its dummies. With C_L on MIM as well the chip would be at 91 % of MIM.gR.
+     - minor
+     - C_L is an array of sg13_hv PMOS inversion capacitors to VDD (circuits/output_load.spice).
+     - The layout script will print the MIM area; the layout is pending.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With the OTA's current mirror in a PMOS load, the diode side sits one VSG below VDD while OUT stays near 0.85 V. A 1 V step of VDD then moves the input offset by 1/A0, about 100 µV/V at 80 dB, 1.1 C/V at OUT.
+     - breaks a binding row
+     - The mirror is formed in the NMOS folding devices, referred to VSS, and the PMOS devices are plain current sources.
+     - Row supply; OTA offset coefficient from a unity-feedback run at fast_hot (below).
+   * - 12
+     - The plan fitted half-size dummies on all four early switches. Those on VG take and return equal charge every cycle and remove nothing.
+     - breaks a budget
+     - S3 to S6 were made equal with no dummies first. Simulation did not bear out the expected pairwise cancellation (see the design notes), so small dummies driven by P2 were placed on the top plates of C1 and C2, never on VG.
+     - Row supply.
