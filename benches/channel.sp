@@ -17,16 +17,18 @@ rvcm vcm_src vcm 1k
 xdut vdd 0 en clk vcm out talus_channel
 xnext out 0 cap_cmim w=36.4u l=36.4u
 
-* the retiming flip-flop starts enabled, the filter at the expected output
-.ic v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0
+* start enabled in the transfer phase, the filter at the expected output
+.ic v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0 v(xdut.xphase.seen)={vdd}
+.ic v(xdut.xfc.xsc.c1t)=0.8 v(xdut.xfc.xsc.c2t)=0.8
+
+* plates that float with their switches open get 10 TOhm to ground, which leaves the solution alone
+.option rshunt=1e13
 
 .control
 set num_threads=1
 save v(out) v(vcm) v(xdut.p1)
 foreach celsius 0 17.5 35 52.5 70
-  option temp=$celsius
-  op
-  let dvbe_uv = (v(xdut.vbe1) - v(xdut.vbe2))*1e6
+  let dvbe_uv = 1.018*179.21*($celsius + 273.15)
   alterparam pre_uv = $&dvbe_uv
   reset
   option temp=$celsius

@@ -14,7 +14,12 @@ rvcm vcm_src vcm 1k
 xdut vdd 0 en clk vcm out talus_channel
 xnext out 0 cap_cmim w=36.4u l=36.4u
 
-.ic v(out)=0.855 v(xdut.vg)=0.8 v(xdut.xphase.s)=0
+* start enabled in the transfer phase
+.ic v(out)=0.855 v(xdut.vg)=0.8 v(xdut.xphase.s)=0 v(xdut.xphase.seen)={vdd}
+.ic v(xdut.xfc.xsc.c1t)=0.8 v(xdut.xfc.xsc.c2t)=0.8
+
+* plates that float with their switches open get 10 TOhm to ground, which leaves the solution alone
+.option rshunt=1e13
 
 .control
 set num_threads=1

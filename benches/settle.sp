@@ -14,10 +14,17 @@ rvcm vcm_src vcm 1k
 xdut vdd 0 en clk vcm out talus_channel
 xnext out 0 cap_cmim w=36.4u l=36.4u
 
+* disabled levels of the phases as a first guess for the operating point
+.nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)=0 v(xdut.p2e)=0 v(xdut.rst)={vdd}
+
+* plates that float with their switches open get 10 TOhm to ground, which leaves the solution alone
+.option rshunt=1e13
+
 .control
 set num_threads=1
-save v(out) v(vcm) v(xdut.p1) v(en)
+save v(out) v(vcm) v(xdut.p1) v(en) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.rst) v(xdut.vbe1) v(xdut.vbe2)
 tran 20n 1.212m
 wrdata settle.dat v(out) v(vcm) v(xdut.p1) v(en)
+wrdata settle_waves.dat v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.rst) v(xdut.vbe1) v(xdut.vbe2)
 .endc
 .end

@@ -3,7 +3,8 @@ channel supply sensitivity, 2.7 V against 3.6 V
 .include circuits/output_load.spice
 
 .param supply=2.7
-.param pre_uv=55000
+* precharge at the expected output at 27 C; the extrapolation removes what is left at other temperatures
+.param pre_uv=54700
 
 vsup vdd_src 0 {supply}
 rsup vdd_src vdd 1
@@ -17,17 +18,18 @@ rvcm vcm_src vcm 1k
 xdut vdd 0 en clk vcm out talus_channel
 xnext out 0 cap_cmim w=36.4u l=36.4u
 
-.ic v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0
+* start enabled in the transfer phase, the filter at the expected output
+.ic v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0 v(xdut.xphase.seen)={supply}
+.ic v(xdut.xfc.xsc.c1t)=0.8 v(xdut.xfc.xsc.c2t)=0.8
+
+* plates that float with their switches open get 10 TOhm to ground, which leaves the solution alone
+.option rshunt=1e13
 
 .control
 set num_threads=1
 save v(out) v(vcm) v(xdut.p1)
 foreach level 2.7 3.6
   alterparam supply = $level
-  reset
-  op
-  let dvbe_uv = (v(xdut.vbe1) - v(xdut.vbe2))*1e6
-  alterparam pre_uv = $&dvbe_uv
   reset
   tran 20n 205u
   wrdata supply_$level v(out) v(vcm) v(xdut.p1)

@@ -1,5 +1,3 @@
-"""Sweep sg13_hv devices in ngspice and write the gm/ID sizing tables."""
-
 import csv
 import math
 import os

@@ -1,8 +1,5 @@
-"""Sampled and direct noise by the Bode theorem extended to OTA-based SC circuits.
-
-Enz, Krummenacher and Boukhayma, "Simple Thermal Noise Estimation of
-OTA-based Switched-capacitor Filters", Sections III and IV.
-"""
+# Enz, Krummenacher and Boukhayma, "Simple Thermal Noise Estimation of OTA-based
+# Switched-capacitor Filters", Sections III and IV.
 
 from dataclasses import dataclass, field
 

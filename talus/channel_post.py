@@ -1,5 +1,3 @@
-"""Settled outputs of the channel bench, their readings and the error after trim."""
-
 import numpy as np
 
 from talus import conversion, settling, wrdata

@@ -1,5 +1,3 @@
-"""Reading, two-point trim and error of the channel output."""
-
 import math
 
 import numpy as np

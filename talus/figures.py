@@ -1,5 +1,3 @@
-"""Printing of bench figures."""
-
 import sys
 
 

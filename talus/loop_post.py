@@ -1,5 +1,3 @@
-"""Loop gain of the filter core in the transfer and hold phases."""
-
 import numpy as np
 
 from talus import loopgain, wrdata

@@ -1,5 +1,3 @@
-"""Loop gain by double injection at one break (Middlebrook, Tian)."""
-
 import numpy as np
 
 

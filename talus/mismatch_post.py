@@ -1,5 +1,3 @@
-"""Error after trim of one mismatch sample, from operating points."""
-
 import numpy as np
 
 from talus import conversion, wrdata

@@ -1,9 +1,6 @@
-"""Output noise of the channel at its corner: block runs, phase-held .noise and the extended Bode estimate.
-
-ngspice has no periodic noise analysis, so the clocked noise printed here is an
-estimate: the Bode inspection of every switched capacitor in each phase, checked
-against .noise runs of the filter core held in that phase.
-"""
+# ngspice has no periodic noise analysis, so the clocked noise printed here is an estimate:
+# the Bode inspection of every switched capacitor in each phase, checked against .noise runs
+# of the filter core held in that phase.
 
 import math
 

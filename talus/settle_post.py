@@ -1,5 +1,3 @@
-"""Settling of the output after enable, to within 0.1 C."""
-
 from talus import conversion, settling, wrdata
 from talus.figures import emit, fail
 

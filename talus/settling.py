@@ -1,5 +1,3 @@
-"""Output samples at the end of P1 and the settled value."""
-
 import numpy as np
 
 ALPHA = 0.2

@@ -1,5 +1,3 @@
-"""ngspice runs of a command bench, one after another in its run folder."""
-
 import os
 import subprocess
 from pathlib import Path

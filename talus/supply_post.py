@@ -1,5 +1,3 @@
-"""Supply sensitivity of the reading between 2.7 V and 3.6 V."""
-
 from talus import conversion, wrdata
 from talus.channel_post import settled_output
 from talus.figures import emit, fail

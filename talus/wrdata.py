@@ -1,5 +1,3 @@
-"""Reader for ngspice wrdata files."""
-
 import os
 from pathlib import Path
 

@@ -1,0 +1,58 @@
+Design notes
+============
+
+Each note is a failure met while the first schematic of the channel was built, with its cause and its fix. Runs are named by bench and corner as `signoff sim signoff/talus.toml BENCH --corner CORNER` gives them.
+
+PTAT core
+---------
+
+Self-heating at zero current
+   With the npn13G2 self-heating network on (selft = 1) the thermal node went to NaN at zero current and the first operating point of the core bench failed at every corner. The core dissipates about 2 µW, a rise of a few mK, so self-heating is turned off on the nine bipolar instances.
+
+Cascode headroom at fast_hot
+   The first sizing left the mirror cascodes 0.14 V beyond saturation at fast_hot and 2.7 V. The mirror devices moved to gm/ID 6 and the drop across the cascode bias resistor fell from 0.33 V to 0.25 V, giving at least 0.20 V at every corner.
+
+Start-up collapse at slow_cold with the real load
+   The discharge device of the start-up leg sensed the NMOS gate line, which the injection itself charged within 20 ns, and the fast rise of that line pushed the cascode gate above VDD through the gate-drain capacitance of the NMOS pair. The core sank to nA. The discharge device now senses VBE1 and the injection pulls the cascode gate directly.
+
+Mirror clamp opened by a slow EN
+   An EN held below VDD left the mirror clamp partly on. The clamp is driven from the core's own buffered EN.
+
+Dead core at an operating point
+   The first start-up leg acted only on the EN edge, so the zero-current state remained a DC solution. The whole-channel operating point with EN high landed on it (VBE1 at 0.13 V), and a core that dropped out would not restart while EN stayed high.
+
+IBIAS dips at the phase edges
+   C1 moves about 1 pC onto VBE1 at each phase change, and the self-biased loop followed it: IBIAS fell 46 % at the start of P1 and 31 % at the start of P2, recovering in about 2 µs, so the OTA's Gm dipped during the settling of every phase.
+
+Filter core and OTA
+-------------------
+
+Gm short at slow_cold
+   With 13.5 µA of tail current the OTA gave 140 µS at slow_cold, where the PTAT bias falls to 0.81 of its typical value. The tail was raised to 15 µA and the bias legs cut to 0.3 µA, giving 156 µS.
+
+Noise factor
+   The folding mirror at gm/ID 6 and the output sources at gm/ID 11 gave γ = 2.3. Both moved to gm/ID 5, which gives γ = 2.08. Source degeneration does not help here, because a resistor that drops the same voltage is as noisy as the device it replaces.
+
+Headroom at 2.7 V
+   With gm/ID 5 on the PMOS sources the cascoded tail and the bias cascode lost their margin. Both cascodes were removed, and the offset's supply coefficient stayed at 0.45 µV/V.
+
+Folding nodes too low
+   The folding nodes sat at 0.37 V, leaving 0.09 V of margin on the folding mirror at slow_cold. The NMOS cascode bias device was shrunk to 0.3/20 µm, which puts the folding nodes at 0.45 to 0.57 V across the corners.
+
+Switch charge did not cancel in pairs
+   With S3 to S6 equal and no dummies, OUT moved 128 µV per volt of VDD at tt against a share of 32 µV/V. S4 and S6 open into the stiff virtual ground and return nearly all their channel charge to VG, while S3 and S5 leave part of theirs on the top plates, which sit behind the diode resistance of the core. Dummies of 0.6/0.45 µm driven by P2 were placed on the top plates of C1 and C2, never on VG, which brought the coefficient to about 11 µV/V at tt in a run with ideal phases.
+
+Mismatch draws across a reset
+   ngspice draws the mismatch of a sample again on `reset`, so a supply comparison that reset the circuit compared two different chips. Supply steps inside one sample use `alter`.
+
+Benches and measurement
+-----------------------
+
+Floating VG in the phase-held benches
+   With the switches held in a phase, VG has no DC path and the operating point of the loop, noise and mismatch benches is undefined. An inductor from OUT to VG sets it and is open at every analysis frequency.
+
+Gm of the OTA block run read 12 µS
+   The first block run for Gm left the inverting input floating at AC, so its gate followed the tail through the input capacitance and the pair saw almost no differential signal. The inverting input is now held at AC ground by a large capacitor, with the operating point still set through the inductor.
+
+Noise temperature of the VBE nodes is not white
+   The core's noise temperature at the VBE nodes falls between 0.1 and 5 MHz. Taken at a fixed 300 kHz it overstated the phase 2 noise on C1, and bode_error_phase2_pct read 19 % at fast_hot. The noise bench now reads each node's noise temperature at the pole that the node and its switch form with C1, and the error fell to 6 %.
