@@ -1,9 +1,10 @@
 ptat core start-up and branch ratio
 
 * supply, core on its own meter
-* supply and vcm ramp up in the first microsecond, because an operating point of the whole
-* deck at full supply does not always converge, while one at zero does
-vsup vdd 0 pwl(0 0 1u {vdd})
+* the supply ramps up in the first microsecond, because the operating point of the filter core with its
+* plates floating in reset converges at zero supply only; the branch ratio runs start at full supply
+.param ratio_run = 0
+vsup vdd 0 pwl(0 {vdd*ratio_run} 1u {vdd})
 vcore vdd vdd_core 0
 
 * clock, 100 kHz
@@ -11,19 +12,16 @@ vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 rclk clk_src clk 1k
 
 * enable, low for the first 4 us
-* the filter core and the phase generator have their own copy, so they can be held off
-.param load_on = 1
-ven en_src 0 pulse(0 {vdd} 4u 5n 5n 1 2)
+* the branch ratio runs hold it high from the start, so that their operating points have the core on
+ven en_src 0 pulse({vdd*ratio_run} {vdd} 4u 5n 5n 1 2)
 ren en_src en 1k
-venl enl_src 0 pulse(0 {vdd*load_on} 4u 5n 5n 1 2)
-renl enl_src enl 1k
 
-vvcm vcm_src 0 pwl(0 0 1u 0.8)
+vvcm vcm_src 0 pwl(0 {0.8*ratio_run} 1u 0.8)
 rvcm vcm_src vcm 1k
 
 xcore vdd_core 0 en vbe1 vbe2 ibias ptat_core
-xfc vdd 0 enl vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
-xphase vdd 0 enl clk p1 p1e p2 p2e rst phase_gen
+xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
+xphase vdd 0 en clk p1 p1e p2 p2e rst phase_gen
 
 * wire loads between blocks
 xwvbe1 vbe1 0 cparasitic c=25f
@@ -37,7 +35,12 @@ xwrst rst 0 cparasitic c=20f
 xwvcm vcm 0 cparasitic c=40f
 xwclk clk 0 cparasitic c=40f
 xwen en 0 cparasitic c=40f
-xwenl enl 0 cparasitic c=40f
+
+* the ratio runs hold the filter core in p2 at their operating points, because the virtual ground has
+* no dc path outside reset and the phase latches are bistable while clk is low; the start-up run starts
+* at zero supply, where every value below is 0
+.ic v(vg)={0.8*ratio_run} v(out)={0.8*ratio_run} v(xphase.s)=0 v(xphase.seen)={vdd*ratio_run}
+.ic v(p1)=0 v(p1e)=0 v(p2)={vdd*ratio_run} v(p2e)={vdd*ratio_run} v(rst)=0
 
 .control
 set num_threads=1
@@ -50,15 +53,29 @@ let dv = v(vbe1) - v(vbe2)
 let vnom = v(vdd)[length(v(vdd)) - 1]
 set vnom = "$&vnom"
 let vhalf = vnom/2
+
+* a failed meas leaves the value set here, which the checks below catch
+let ten = -1
+let idd_end = 0
+let ibias_end = 0
+let ibias_low = 0
+let ibias_high = 0
 meas tran ten when v(en)=$&vhalf rise=1 > /dev/null
 meas tran idd_end avg i(vcore) from=80u to=100u > /dev/null
 meas tran ibias_end avg @n.xcore.xm10.nsg13_hv_pmos[ids] from=80u to=100u > /dev/null
+meas tran ibias_low min @n.xcore.xm10.nsg13_hv_pmos[ids] from=80u to=100u > /dev/null
+meas tran ibias_high max @n.xcore.xm10.nsg13_hv_pmos[ids] from=80u to=100u > /dev/null
 let times = (vector(20) + 1)*5u - 100n
 let readings = vector(20)
 let k = 0
+set lost = 0
 while k lt 20
   let tk = times[k]
+  let dvk = 1e3
   meas tran dvk find dv at=$&tk > /dev/null
+  if dvk gt 100
+    set lost = 1
+  end
   let readings[k] = dvk
   let k = k + 1
 end
@@ -79,35 +96,51 @@ if final lt 0.03 or idd_end lt 1e-6
   echo "core did not start"
   let startup_us = 1e6
 end
+if $lost gt 0 or ten lt 0 or ibias_end le 0
+  echo "a reading failed"
+  let startup_us = 1e6
+  let ibias_end = 1e-12
+end
 let dvbe_mv = final*1e3
 let idd_core_ua = idd_end*1e6
 let ibias_ua = ibias_end*1e6
-print startup_us dvbe_mv idd_core_ua ibias_ua
 
-* branch ratio from emitter currents, each at the end of a start-up with the filter core and phases off
-* a plain operating point after alter does not converge at every supply, or lands on the dead core
-alterparam load_on = 0
+* ibias step at the phase edges: the largest departure from its mean over the last two cycles
+let ibias_dip_pct = 100*(ibias_end - ibias_low)/ibias_end
+if ibias_high - ibias_end gt ibias_end - ibias_low
+  let ibias_dip_pct = 100*(ibias_high - ibias_end)/ibias_end
+end
+print startup_us dvbe_mv idd_core_ua ibias_ua ibias_dip_pct
+
+* branch ratio from emitter currents at operating points of the running core and its load
+* each operating point is the first point of a short transient, because op ignores .ic
+alterparam ratio_run = 1
 set dead = 0
 foreach supply $vnom 2.7 3.6
   alterparam vdd = $supply
   reset
-  save @q.xcore.xq1.qnpn13g2[ie] @q.xcore.xq2a.qnpn13g2[ie] @q.xcore.xq2b.qnpn13g2[ie] @q.xcore.xq2c.qnpn13g2[ie]
-  + @q.xcore.xq2d.qnpn13g2[ie] @q.xcore.xq2e.qnpn13g2[ie] @q.xcore.xq2f.qnpn13g2[ie] @q.xcore.xq2g.qnpn13g2[ie]
-  + @q.xcore.xq2h.qnpn13g2[ie]
-  tran 100n 20u
-  let last = length(@q.xcore.xq1.qnpn13g2[ie]) - 1
-  let i1 = -@q.xcore.xq1.qnpn13g2[ie][last]
-  let i2 = -(@q.xcore.xq2a.qnpn13g2[ie][last] + @q.xcore.xq2b.qnpn13g2[ie][last] + @q.xcore.xq2c.qnpn13g2[ie][last]
-  + + @q.xcore.xq2d.qnpn13g2[ie][last] + @q.xcore.xq2e.qnpn13g2[ie][last] + @q.xcore.xq2f.qnpn13g2[ie][last]
-  + + @q.xcore.xq2g.qnpn13g2[ie][last] + @q.xcore.xq2h.qnpn13g2[ie][last])
+  save v(vdd) v(vbe1) v(vbe2) @q.xcore.xq1.qnpn13g2[ie] @q.xcore.xq2a.qnpn13g2[ie] @q.xcore.xq2b.qnpn13g2[ie]
+  + @q.xcore.xq2c.qnpn13g2[ie] @q.xcore.xq2d.qnpn13g2[ie] @q.xcore.xq2e.qnpn13g2[ie]
+  + @q.xcore.xq2f.qnpn13g2[ie] @q.xcore.xq2g.qnpn13g2[ie] @q.xcore.xq2h.qnpn13g2[ie]
+  tran 1n 2n
+  let i1 = -@q.xcore.xq1.qnpn13g2[ie][0]
+  let i2 = -(@q.xcore.xq2a.qnpn13g2[ie][0] + @q.xcore.xq2b.qnpn13g2[ie][0] + @q.xcore.xq2c.qnpn13g2[ie][0]
+  + + @q.xcore.xq2d.qnpn13g2[ie][0] + @q.xcore.xq2e.qnpn13g2[ie][0] + @q.xcore.xq2f.qnpn13g2[ie][0]
+  + + @q.xcore.xq2g.qnpn13g2[ie][0] + @q.xcore.xq2h.qnpn13g2[ie][0])
   let ratio = i2/i1
-  if i1 lt 1e-6
+  let dv_op = v(vbe1)[0] - v(vbe2)[0]
+  if abs(v(vdd)[0] - $supply) gt 1e-3
+    echo "no operating point at $supply V"
+    set dead = 1
+    let ratio = 2
+  end
+  if i1 lt 1e-6 or dv_op lt 0.03
     echo "core dead at $supply V"
     set dead = 1
     let ratio = 2
   end
   let error_ppm = (ratio - 1)*1e6
-  echo "ratio at $supply V: 1 + $&error_ppm ppm, q1 current $&i1"
+  echo "ratio at $supply V: 1 + $&error_ppm ppm, q1 current $&i1, dvbe $&dv_op"
   if abs($supply - $vnom) lt 1e-6
     set error_nom = "$&error_ppm"
   end

@@ -21,8 +21,8 @@ def main(run_dir, out_png):
 
     figure, axes = plt.subplots(3, 1, figsize=(7.5, 7.5))
 
-    # phases around the first P1 after enable
-    first = edges[0]
+    # phases where the fifth P2 hands over to P1
+    first = edges[5]
     window = (time > first - 5.08e-6) & (time < first - 4.9e-6)
     window_w = (time_w > first - 5.08e-6) & (time_w < first - 4.9e-6)
     axis = axes[0]
@@ -32,7 +32,7 @@ def main(run_dir, out_png):
     axis.plot(time_w[window_w] * 1e6, p2e[window_w], "--", label="P2E")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("phases at the end of the first P2 and the start of P1")
+    axis.set_title("non-overlap at the start of the sixth P1 after enable")
     axis.legend(loc="center right", fontsize=8)
 
     # core start
