@@ -2,7 +2,9 @@
 * bottom-plate switches
 xs1 vbe1 p1 c1b vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; gon 5.6 gm at slow_cold and fast_hot, least charge above 5 gm
 xs2 vbe2 p2 c1b vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs7 vcm p1 c2b vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5.08u    ; gon 5.9 gm at slow_cold and fast_hot
+* xs7 empties c2 across its plates instead of tying c2b to vcm, so that the p1 edge never reaches
+* the vcm pin: out - vcm is read at that edge, and the kick through xs7 moved it by 5 mV per volt of vdd.
+xs7 c2t p1 c2b vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5.08u    ; gon 5.9 gm at slow_cold and fast_hot
 xs8 outfb p2 c2b vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 
 * early top-plate switches
@@ -15,7 +17,7 @@ xs6 vg p2e c2t vss sg13_hv_nmos w=2.2u l=0.45u as=0.748p ad=0.748p ps=5.08u pd=5
 * take the plates' share of the s3 and s5 charge back out of vg, because s4 and s6 return nearly
 * all of their own charge to the stiff virtual ground and do not cancel it. The size is set on the supply bench.
 xd1 c1t p2 c1t vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xd2 c2t p2 c2t vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xd2 c2t p2 c2t vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; also takes the top plate's half of the xs7 charge
 
 * reset
 xsr1 vcm rst vg vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

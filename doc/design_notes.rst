@@ -42,6 +42,9 @@ Folding nodes too low
 Switch charge did not cancel in pairs
    With S3 to S6 equal and no dummies, OUT moved 128 µV per volt of VDD at tt against a share of 32 µV/V. S4 and S6 open into the stiff virtual ground and return nearly all their channel charge to VG, while S3 and S5 leave part of theirs on the top plates, which sit behind the diode resistance of the core. Dummies of 0.6/0.45 µm driven by P2 were placed on the top plates of C1 and C2, never on VG, which brought the coefficient to about 11 µV/V at tt in a run with ideal phases.
 
+Supply sensitivity of 27 C/V
+   The first supply run at tt read OUT − VCM at 59.005 mV at 2.7 V and 63.363 mV at 3.6 V, 27 C/V against 0.5 C/V. The reading is taken as P1 falls, and S7, which tied the bottom plate of C2 to the VCM pin, was switching at that instant: its gate charge, which follows the phase swing and so VDD, kicked the VCM pin through its 1 kΩ source. S7 now empties C2 across its own plates. S5 has already opened when P1 falls, so the edge no longer reaches the VCM pin, and the top-plate dummy of C2 grew from 0.6 to 1 µm to take the top plate's share of the S7 charge. The next supply run at tt read 54.624 and 54.622 mV, 0.013 C/V, and OUT − VCM came down to the expected ΔVBE.
+
 Mismatch draws across a reset
    ngspice draws the mismatch of a sample again on `reset`, so a supply comparison that reset the circuit compared two different chips. Supply steps inside one sample use `alter`.
 
@@ -50,6 +53,9 @@ Benches and measurement
 
 Floating VG in the phase-held benches
    With the switches held in a phase, VG has no DC path and the operating point of the loop, noise and mismatch benches is undefined. An inductor from OUT to VG sets it and is open at every analysis frequency.
+
+Settle bench operating point at full supply
+   With EN low the plates of C1 and C2 float and the core sits at zero current. The operating point of the settle bench at full supply then ended in NaN on every node and the run stopped. The bench ramps the supply and VCM up in the first microsecond, as the core bench does, and EN rises at 12 µs.
 
 Gm of the OTA block run read 12 µS
    The first block run for Gm left the inverting input floating at AC, so its gate followed the tail through the input capacitance and the pair saw almost no differential signal. The inverting input is now held at AC ground by a large capacitor, with the operating point still set through the inductor.

@@ -6,14 +6,15 @@ import math
 
 import numpy as np
 
-from talus import bode, conversion
+from talus import bode, conversion, wrdata
 from talus.figures import emit, fail
 from talus.spice import Runner, values
 
 KELVIN = 273.15
 INDUCTOR_H = 1e9
 NOISE_BAND = "dec 20 1k 10g"
-SOURCE_FREQS = (1e5, 2e5, 5e5, 1e6, 2e6, 5e6)
+# the vbe nodes are read over the band of the .noise runs, five points a decade from 1 kHz to 1 GHz
+SOURCE_BAND = "dec 5 1k 1g"
 OTA_FREQS = (2e5, 5e5, 1e6, 2e6)
 OFFSET_LIMIT_V = 10e-3
 
@@ -97,34 +98,54 @@ print onoise_total"""
 
 def vbe_sources(runner):
     """Source resistance and noise temperature of each VBE node, the switches open."""
-    body = SUPPLIES + held("open") + FILTER + "iinj_vbe1 0 vbe1 dc 0 ac 0\niinj_vbe2 0 vbe2 dc 0 ac 0\n"
+    # with every switch open the plates of C1 and C2 float; 10 TOhm to ground gives them an operating point
+    # and, below 1 mHz, noise far outside the band that is read here
+    body = (SUPPLIES + held("open") + FILTER + "iinj_vbe1 0 vbe1 dc 0 ac 0\niinj_vbe2 0 vbe2 dc 0 ac 0\n"
+            + ".option rshunt=1e13\n")
     lines = ["op", "let dvbe = v(vbe1) - v(vbe2)", "print dvbe"]
-    for node in ("vbe1", "vbe2"):
-        for freq in SOURCE_FREQS:
-            tag = f"{node}_{int(freq)}"
-            lines += [f"noise v({node}) vnref lin 1 {freq} {freq}",
-                      f"let sv_{tag} = onoise_spectrum^2", f"print sv_{tag}",
-                      f"alter iinj_{node} ac = 1", f"ac lin 1 {freq} {freq}",
-                      f"let z_{tag} = real(v({node}))", f"print z_{tag}", f"alter iinj_{node} ac = 0"]
+    # each sweeping noise analysis makes two plots, its spectrum first: noise1 and noise3 here
+    for index, node in enumerate(("vbe1", "vbe2")):
+        lines += [f"noise v({node}) vnref {SOURCE_BAND}", f"setplot noise{2 * index + 1}",
+                  f"wrdata source_sv_{node} onoise_spectrum", "setplot const",
+                  f"alter iinj_{node} ac = 1", f"ac {SOURCE_BAND}", f"wrdata source_z_{node} real(v({node}))",
+                  f"alter iinj_{node} ac = 0"]
     log = runner.run("noise_core", body, "\n".join(lines))
-    names = ["dvbe"] + [f"{kind}_{node}_{int(freq)}" for node in ("vbe1", "vbe2")
-                        for freq in SOURCE_FREQS for kind in ("sv", "z")]
-    found = values(log, names)
+    found = values(log, ["dvbe"])
     if found["dvbe"] < 0.03:
         raise RuntimeError(f"the core is not running at the operating point (dVBE = {found['dvbe']:.4f} V)")
     kt4 = 4 * conversion.BOLTZMANN * (runner.temp_c + KELVIN)
     sources = {}
     for node in ("vbe1", "vbe2"):
-        resistances = [found[f"z_{node}_{int(f)}"] for f in SOURCE_FREQS]
-        thetas = [found[f"sv_{node}_{int(f)}"] / (kt4 * r) for f, r in zip(SOURCE_FREQS, resistances)]
-        sources[node] = (resistances, thetas)
+        try:
+            freqs, (density,) = wrdata.read(runner.folder / f"source_sv_{node}", 1)
+            z_freqs, (resistances,) = wrdata.read(runner.folder / f"source_z_{node}", 1)
+        except ValueError as error:
+            raise RuntimeError(str(error)) from None
+        if freqs.size < 25 or not np.allclose(freqs, z_freqs) or np.any(resistances <= 0):
+            raise RuntimeError(f"{node}: the noise and impedance sweeps do not match or the resistance is not positive")
+        sources[node] = (freqs, resistances, density ** 2 / (kt4 * resistances))
     return sources
 
 
-def at_frequency(freq, values_at_grid):
-    """Log-frequency interpolation on the source grid, held at its ends."""
-    grid = [math.log(f) for f in SOURCE_FREQS]
-    return float(np.interp(math.log(freq), grid, values_at_grid))
+def band_weighted(pole_hz, freqs, values):
+    """Mean of a quantity over its frequency grid under a one-pole noise band."""
+    band = 1.0 / (1.0 + (freqs / pole_hz) ** 2)
+    log_f = np.log(freqs)
+    return float(np.trapezoid(values * band * freqs, log_f) / np.trapezoid(band * freqs, log_f))
+
+
+def branch_source(r_switch, c1, freqs, resistances, thetas):
+    """Resistance and noise temperature of a vbe node as its branch charges c1.
+
+    The core's noise is not white: below about 60 kHz the mirror and the pair raise it many times over
+    kT. Eq. 10 takes one temperature for each conductance, so the node enters at the mean of its
+    resistance and of its noise over the band of the pole that it forms with its switch and c1."""
+    resistance = float(np.interp(np.log(1e6), np.log(freqs), resistances))
+    for _ in range(4):
+        pole_hz = 1.0 / (2 * math.pi * (r_switch + resistance) * c1)
+        resistance = band_weighted(pole_hz, freqs, resistances)
+    theta = band_weighted(pole_hz, freqs, thetas * resistances) / resistance
+    return resistance, theta, pole_hz
 
 
 def ota_block(runner):
@@ -188,19 +209,16 @@ def network(points, gm, gamma, sources, temp_k):
     for node in ("c1b", "c1t", "c2b", "c2t", "vcm"):
         net.capacitor(f"c{node}", node, "0", point[f"wire_{node}"])
 
-    for name, a, b in [("s3", "c1t", "vcm"), ("s5", "c2t", "vcm"), ("s7", "c2b", "vcm"),
+    for name, a, b in [("s3", "c1t", "vcm"), ("s5", "c2t", "vcm"), ("s7", "c2b", "c2t"),
                        ("s4", "c1t", "vg"), ("s6", "c2t", "vg"), ("s8", "c2b", "out")]:
         net.conductance(name, a, b)
     net.conductance("vcm_source", "vcm", "0")
 
     # each vbe branch is its switch in series with the core's node, at their resistance-weighted temperature;
-    # the core's noise is not white, so its temperature is read at the pole that the branch forms with c1
+    # the core's noise is not white, so its resistance and temperature are means over the branch's band
     for switch, node in (("s1", "vbe1"), ("s2", "vbe2")):
-        resistances, thetas = sources[node]
         r_switch = 1.0 / points[phase_of[switch]][f"g_{switch}"]
-        resistance = at_frequency(1e6, resistances)
-        pole_hz = 1.0 / (2 * math.pi * (r_switch + resistance) * point["c1"])
-        theta = at_frequency(pole_hz, thetas)
+        resistance, theta, pole_hz = branch_source(r_switch, point["c1"], *sources[node])
         branch_theta[node] = (resistance, theta, pole_hz)
         net.conductance(f"{node}_branch", "c1b", "0", (r_switch + theta * resistance) / (r_switch + resistance))
 
