@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/talus.toml
 
-.PHONY: all deps tables sim test unit signoff pending bench clean
+.PHONY: all deps tables sim test unit signoff pending bench plots clean
 
 all: sim
 
@@ -36,6 +36,12 @@ BENCH ?= channel
 CORNER ?= tt
 bench: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# doc/channel_tt.png from the settle bench at tt, which this target runs first
+plots: deps
+	$(PYTHON) -m pip install -q matplotlib
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+	PYTHONPATH=. $(PYTHON) scripts/plot_waves.py build/signoff/talus.sim.settle/spec/settle/tt doc/channel_tt.png
 
 clean:
 	rm -rf build

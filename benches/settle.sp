@@ -2,22 +2,20 @@ channel settling from enable with the filter in reset
 .include circuits/talus_channel.spice
 .include circuits/output_load.spice
 
-* the supply ramps up in the first microsecond: the operating point with EN low and the filter's plates
-* floating converges at zero supply only
-vsup vdd_src 0 pwl(0 0 1u {vdd})
+vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
 vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 rclk clk_src clk 1k
 ven en_src 0 pulse(0 {vdd} 12u 5n 5n 2 4)
 ren en_src en 1k
-vvcm vcm_src 0 pwl(0 0 1u 0.8)
+vvcm vcm_src 0 0.8
 rvcm vcm_src vcm 1k
 
 xdut vdd 0 en clk vcm out talus_channel
 xnext out 0 cap_cmim w=36.4u l=36.4u
 
-* disabled levels of the phases as a first guess for the operating point at zero supply
-.nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)=0 v(xdut.p2e)=0
+* disabled levels of the phases as a first guess for the operating point
+.nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)=0 v(xdut.p2e)=0 v(xdut.rst)={vdd}
 
 * plates that float with their switches open get 10 TOhm to ground, which leaves the solution alone
 .option rshunt=1e13

@@ -22,6 +22,12 @@ xd2 c2t p2 c2t vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * reset
 xsr1 vcm rst vg vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsr2 vcm rst outfb vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the plates of c1 and c2 go to vcm as well, so that the reset state is defined and the first p1 finds
+* them empty; smallest device, since reset lasts many microseconds and rst falls once after en
+xsr3 vcm rst c1t vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsr4 vcm rst c1b vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsr5 vcm rst c2t vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsr6 vcm rst c2b vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * c1, 20 pF
 xc1_1 c1t c1b cap_cmim w=57.68u l=57.68u

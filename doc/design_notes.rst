@@ -54,11 +54,20 @@ Benches and measurement
 Floating VG in the phase-held benches
    With the switches held in a phase, VG has no DC path and the operating point of the loop, noise and mismatch benches is undefined. An inductor from OUT to VG sets it and is open at every analysis frequency.
 
-Settle bench operating point at full supply
-   With EN low the plates of C1 and C2 float and the core sits at zero current. The operating point of the settle bench at full supply then ended in NaN on every node and the run stopped. The bench ramps the supply and VCM up in the first microsecond, as the core bench does, and EN rises at 12 µs.
+Floating plates in reset
+   Once S7 emptied C2 across its plates, every plate of C1 and C2 was held only by open switches while EN was low. The operating points of the settle and phase benches at full supply then failed (NaN on every node in the settle bench), and the first P1 after EN found whatever charge the plates had kept. Four reset switches of 0.3/0.45 µm now tie the four plates to VCM while RST is high. A 40 µs start-up run at tt (the settle deck cut short, not a signoff bench) then found its operating point at full supply; with CLK held low the core ran 4 µs after EN, so it starts on its own leg.
 
 Gm of the OTA block run read 12 µS
    The first block run for Gm left the inverting input floating at AC, so its gate followed the tail through the input capacitance and the pair saw almost no differential signal. The inverting input is now held at AC ground by a large capacitor, with the operating point still set through the inductor.
 
 Noise temperature of the VBE nodes is not white
-   The core's noise temperature at the VBE nodes falls between 0.1 and 5 MHz. Taken at a fixed 300 kHz it overstated the phase 2 noise on C1, and bode_error_phase2_pct read 19 % at fast_hot. The noise bench now reads each node's noise temperature at the pole that the node and its switch form with C1, and the error fell to 6 %.
+   The core's noise temperature at the VBE nodes falls between 0.1 and 5 MHz. Taken at a fixed 300 kHz it overstated the phase 2 noise on C1, and bode_error_phase2_pct read 19 % at fast_hot. The noise bench then read each node's noise temperature at the pole that the node and its switch form with C1, and the error fell to 6 %, with the first core, whose noise was nearly white.
+
+Coloured core noise after the gate lines were decoupled
+   With 15 pF and 5 pF on the mirror's gate lines the core's noise at the VBE nodes became strongly coloured: a noise temperature of 27 (VBE1) and 122 (VBE2) at 1 kHz, falling to 0.7 above 250 kHz (noise bench, tt, 70 C). Read at the branch pole, the temperature missed the low-frequency part, and the bode rows read 31 % (phase 1) and 49 % (phase 2) at tt. The bench now sweeps each node from 1 kHz to 1 GHz and enters it at the mean of its resistance and of its noise over the band of its branch pole.
+
+Noise sources read at a false operating point
+   The VBE nodes were first read with every switch open. The plates of C1 and C2 then float, the operating point fell back to a transient one, and the core was caught with its gate lines still charging: the PMOS mirror carried 2.42 µA and the NMOS pair 2.74 µA, and ΔVBE read 59.6 mV instead of 63.5 mV at 70 C, with twice the low-frequency noise of the running core. Each node is now read while the filter is held in the other phase (VBE1 in P2, VBE2 in P1), where the loop through the OUT-to-VG inductor gives a true operating point, and the bench fails when the two branch currents differ by more than 0.1 %.
+
+Phase 2 inspection misses the amplifier's low-frequency noise
+   With the sources read at equilibrium, bode_error_phase1_pct is 5.7 to 6.8 % at the three corners, and bode_error_phase2_pct is 42.4 % at tt, 45.9 % at slow_cold and 39.0 % at fast_hot (noise bench, one corner at a time). In P2 C1 lies between VBE2 and VG, and .noise puts on VG the amplifier's flicker noise (43 nV/√Hz at 1 kHz, a corner near 10 kHz against a white floor of 15 nV/√Hz at tt) and its closed-loop noise; the inspection takes the amplifier as white noise at γ/h. The three recorded attempts on this row are: the temperature at the branch pole (49 % at tt), band means from sources read at the false operating point above (23 % at tt, not a valid figure), and band means from sources at equilibrium (46 % at worst). The row stays in signoff/pending.

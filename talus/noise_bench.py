@@ -97,22 +97,28 @@ print onoise_total"""
 
 
 def vbe_sources(runner):
-    """Source resistance and noise temperature of each VBE node, the switches open."""
-    # with every switch open the plates of C1 and C2 float; 10 TOhm to ground gives them an operating point
-    # and, below 1 mHz, noise far outside the band that is read here
-    body = (SUPPLIES + held("open") + FILTER + "iinj_vbe1 0 vbe1 dc 0 ac 0\niinj_vbe2 0 vbe2 dc 0 ac 0\n"
-            + ".option rshunt=1e13\n")
-    lines = ["op", "let dvbe = v(vbe1) - v(vbe2)", "print dvbe"]
-    # each sweeping noise analysis makes two plots, its spectrum first: noise1 and noise3 here
-    for index, node in enumerate(("vbe1", "vbe2")):
-        lines += [f"noise v({node}) vnref {SOURCE_BAND}", f"setplot noise{2 * index + 1}",
-                  f"wrdata source_sv_{node} onoise_spectrum", "setplot const",
-                  f"alter iinj_{node} ac = 1", f"ac {SOURCE_BAND}", f"wrdata source_z_{node} real(v({node}))",
-                  f"alter iinj_{node} ac = 0"]
-    log = runner.run("noise_core", body, "\n".join(lines))
-    found = values(log, ["dvbe"])
-    if found["dvbe"] < 0.03:
-        raise RuntimeError(f"the core is not running at the operating point (dVBE = {found['dvbe']:.4f} V)")
+    """Source resistance and noise temperature of each VBE node, read while its own switch is open.
+
+    VBE1 is read with the filter held in P2 and VBE2 in P1, where the loop through the OUT-to-VG inductor
+    gives a true operating point. With every switch open the plates of C1 and C2 float, the operating
+    point falls back to a transient one and the core is caught with its gate lines still charging."""
+    sides = {"vbe1": "p2", "vbe2": "p1"}
+    for node, phase in sides.items():
+        body = SUPPLIES + held(phase) + FILTER + f"iinj 0 {node} dc 0 ac 0\n"
+        # the mirror and the pair carry one current at equilibrium, and not while a gate line still charges
+        lines = ["op", "let dvbe = v(vbe1) - v(vbe2)", "print dvbe",
+                 "let branch_mismatch = abs(@n.xcore.xm2.nsg13_hv_nmos[ids] / @n.xcore.xm6.nsg13_hv_pmos[ids] - 1)",
+                 "print branch_mismatch",
+                 f"noise v({node}) vnref {SOURCE_BAND}", "setplot noise1",
+                 f"wrdata source_sv_{node} onoise_spectrum", "setplot const",
+                 "alter iinj ac = 1", f"ac {SOURCE_BAND}", f"wrdata source_z_{node} real(v({node}))"]
+        log = runner.run(f"noise_source_{node}", body, "\n".join(lines))
+        found = values(log, ["dvbe", "branch_mismatch"])
+        if found["dvbe"] < 0.03:
+            raise RuntimeError(f"the core is not running at the operating point (dVBE = {found['dvbe']:.4f} V)")
+        if found["branch_mismatch"] > 1e-3:
+            raise RuntimeError(f"the core is not at equilibrium at the operating point of {node}: "
+                               f"its branches differ by {found['branch_mismatch']:.2%}")
     kt4 = 4 * conversion.BOLTZMANN * (runner.temp_c + KELVIN)
     sources = {}
     for node in ("vbe1", "vbe2"):
