@@ -46,18 +46,7 @@ class Network:
     def seen_capacitance(self, capacitor, shorted):
         """Capacitance between the capacitor's nodes with the given conductances shorted and the rest removed."""
         node_a, node_b, _ = self.capacitors[capacitor]
-        parent = {}
-
-        def find(node):
-            parent.setdefault(node, node)
-            while parent[node] != node:
-                parent[node] = parent[parent[node]]
-                node = parent[node]
-            return node
-
-        for name in shorted:
-            item = self.conductances[name]
-            parent[find(item.node_a)] = find(item.node_b)
+        find = merged(self, shorted)
         if find(node_a) == find(node_b):
             return np.inf
 
@@ -99,6 +88,23 @@ class Network:
         return BOLTZMANN * temp_k * total
 
 
+def merged(network, shorted):
+    """The node that each node becomes once the given conductances are shorted."""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for name in shorted:
+        item = network.conductances[name]
+        parent[find(item.node_a)] = find(item.node_b)
+    return find
+
+
 def residue(alpha):
     """Eq. 19: sum of the squared impulse response of 1/(1 + alpha - z^-1)."""
     if not alpha > 0:
@@ -122,18 +128,7 @@ def sampled_variance(network, injected, integrating, alpha, temp_k):
 def feedback_factor(network, phase, output, inverting, amplifier):
     """Capacitive division from the OTA output to its inverting input, the OTA removed and every other conductance of the phase shorted."""
     closed = [name for name in network.phases[phase] if name != amplifier]
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    for name in closed:
-        item = network.conductances[name]
-        parent[find(item.node_a)] = find(item.node_b)
+    find = merged(network, closed)
     fixed = {find(GROUND): 0.0, find(output): 1.0}
     if len(fixed) < 2:
         raise ValueError(f"phase {phase}: the output is shorted to ground")
