@@ -53,7 +53,7 @@ Findings on the plan
    * - 8
      - The CPU time of a signoff run was counted at 60 s per transient without a measurement.
      - budget wrong
-     - A 20-cycle channel transient at tt is timed before the benches are written, and each bench's CPU time is recorded below.
+     - A 20-cycle channel transient at tt is timed before the benches are written, and each bench's CPU time is recorded below. The transient took over 90 s, so the plan is redone below.
      - Bench times below.
    * - 9
      - With the switches held in a phase, VG has no DC path, so the OTA sits open-loop at the noise operating point.
@@ -82,9 +82,53 @@ Cases from the second reading
      - With the OTA's current mirror in a PMOS load, the diode side sits one VSG below VDD while OUT stays near 0.85 V. A 1 V step of VDD then moves the input offset by 1/A0, about 100 µV/V at 80 dB, 1.1 C/V at OUT.
      - breaks a binding row
      - The mirror is formed in the NMOS folding devices, referred to VSS, and the PMOS devices are plain current sources.
-     - Row supply; OTA offset coefficient from a unity-feedback run at fast_hot (below).
+     - Row supply: 0.013 C/V at tt (supply bench at tt). A unity-feedback run of the OTA alone at fast_hot, not a signoff bench, gave a systematic offset coefficient of 0.45 µV/V and 4.6 µV/V (one sigma) over mismatch, most of it from IBIAS moving 2.6 % across the supply range.
    * - 12
      - The plan fitted half-size dummies on all four early switches. Those on VG take and return equal charge every cycle and remove nothing.
      - breaks a budget
-     - S3 to S6 were made equal with no dummies first. Simulation did not bear out the expected pairwise cancellation (see the design notes), so small dummies driven by P2 were placed on the top plates of C1 and C2, never on VG.
-     - Row supply.
+     - S3 to S6 were made equal with no dummies first. Simulation did not bear out the expected pairwise cancellation: OUT moved 128 µV per volt of VDD at tt, because S4 and S6 open into the stiff virtual ground and return nearly all their charge to it. Dummies driven by P2 were placed on the top plates of C1 (0.6/0.45 µm) and C2 (1/0.45 µm, which also takes the top plate's share of the S7 charge), never on VG.
+     - Row supply: 0.013 C/V at tt (supply bench at tt).
+
+Resolution of the two cases: case 11 is fixed (the mirror is in the NMOS folding devices); case 12 is wrong as stated, since the pairs did not cancel in simulation, and the charge is handled by dummies on the top plates of C1 and C2.
+
+Bench CPU time
+--------------
+
+Before any bench was written, one 20-cycle channel transient at tt took 59.7 s of one core at the planned tolerances. Its P1 samples then scattered by ±25 µV, which the extrapolation from the last two samples multiplies by six, so the charge tolerance was tightened to chgtol = 1e-17, and the same transient took 112 to 117 s: over the 90 s at which the plan is redone. The times below are CPU seconds of one bench at tt on one core, each from `signoff sim signoff/talus.toml BENCH --corner tt` on the schematic as committed with the reset switches, except where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 40
+
+   * - Bench
+     - CPU s at tt
+     - What runs
+   * - channel
+     - 1171
+     - five 20.5-cycle transients, 0 to 70 C: 234 s each (run before the reset switches were added)
+   * - settle
+     - 1306
+     - one 1.21 ms transient from EN (run before the reset switches were added)
+   * - supply
+     - 451
+     - two 20.5-cycle transients at 2.7 and 3.6 V (run before the reset switches were added)
+   * - phases
+     - 330
+     - one 200 µs transient with a 2 ns step ceiling
+   * - idd
+     - 241
+     - one transient at 3.3 V (run before the reset switches were added)
+   * - core
+     - 123
+     - start-up transient and branch-ratio runs (run before the reset switches were added)
+   * - mismatch
+     - 104
+     - 30 samples of a held-phase operating point, 21 s on 8 cores
+   * - noise
+     - 8
+     - operating points, AC and .noise runs of the core, the OTA and the held phases
+   * - loop
+     - 5
+     - AC double injection in both phases
+
+The channel transient takes 234 s against the 60 s of the plan, four times over. At three corners these benches add up to about 175 core-minutes without the model bench and the faults, against 100 core-minutes planned with them. The plan is redone so: the longest single run, the settle bench at its slowest corner, sets the wall time of a signoff run on 8 cores (about 25 minutes); the model bench, when it is built, takes its terms from operating-point and AC block runs and not from channel transients, so that the short-emitter fault, which reruns the model row at every corner, costs minutes and not hours; and no further transient bench is added at three corners without removing one.
