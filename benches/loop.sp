@@ -34,6 +34,9 @@ xnext out 0 cap_cmim w=36.4u l=36.4u
 
 * operating point through an inductor that is open at every analysis frequency
 lop out vg 1e12
+* the default Newton limit stops short at ss, 2.7 V, 0 C, and the transient fallback that follows leaves
+* the OTA's bias lines half charged with the loop open; more iterations reach the true operating point
+.option itl1=2000
 
 * loop break between out and outfb
 vprobe outfb out dc 0 ac 1
@@ -48,6 +51,7 @@ let vout_op_mv = (v(out) - v(vcm))*1e3
 let idd_ota_ua = i(vfc)*1e6
 let gm_us = @n.xfc.xota.xm1.nsg13_hv_pmos[gm]*1e6
 print vout_op_mv idd_ota_ua gm_us
+echo "0 $&vout_op_mv $&idd_ota_ua" > loop_op.dat
 
 ac dec 40 10 1g
 wrdata loop_transfer_v.dat v(out) v(outfb)
@@ -58,6 +62,11 @@ wrdata loop_transfer_i.dat i(vprobe)
 
 alterparam hold=1
 reset
+op
+let vout_op_mv = (v(out) - v(vcm))*1e3
+let idd_ota_ua = i(vfc)*1e6
+print vout_op_mv idd_ota_ua
+echo "1 $&vout_op_mv $&idd_ota_ua" >> loop_op.dat
 ac dec 40 10 1g
 wrdata loop_hold_v.dat v(out) v(outfb)
 alter vprobe ac = 0

@@ -51,6 +51,9 @@ Mismatch draws across a reset
 Benches and measurement
 -----------------------
 
+Whole-channel transient at tt
+   Read from the settle bench at tt of the CI run of commit eabbef1 (settle.dat and settle_waves.dat; EN rises at 12.0 µs). The waveforms read were P1, P1E, P2, P2E, RST, VBE1, VBE2, OUT − VCM and EN. RST falls and the first P1 rises at 15.0 µs. The phases then run in order P1E and P1, gap, P2E and P2, gap: P1 falls at 20.012 µs and P2 rises at 20.033 µs, a gap of 21.7 ns, and P1E falls 7.4 ns before P1 (P2E 7.4 ns before P2 at 25.0 µs). VBE1 and VBE2 stay below 25 mV until the first P1; the reset left C1 at VCM, so the first P1 lifts VBE1 to 0.74 V and the first P2 lifts VBE2 to 0.60 V, and from there the core settles: ΔVBE reads 50.8 mV at 25 µs, 54.6 mV at 40 µs and 54.82 mV from 60 µs on. That the core also starts alone is shown by the core bench (20.9 µs with the phases held) and by the 40 µs run with CLK held low (note "Floating plates in reset"). OUT − VCM reads −0.18 mV at the first P1 sample, rises with the filter pole and settles to 54.623 mV, within 0.1 C from 468 µs after EN; that is VCM + ΔVBE to within 0.20 mV of the 54.82 mV read across the VBE nodes, an offset that the two-point trim takes out with the slope.
+
 Floating VG in the phase-held benches
    With the switches held in a phase, VG has no DC path and the operating point of the loop, noise and mismatch benches is undefined. An inductor from OUT to VG sets it and is open at every analysis frequency.
 
@@ -71,3 +74,6 @@ Noise sources read at a false operating point
 
 Phase 2 inspection misses the amplifier's low-frequency noise
    With the sources read at equilibrium, bode_error_phase1_pct is 5.7 to 6.8 % at the three corners, and bode_error_phase2_pct is 42.4 % at tt, 45.9 % at slow_cold and 39.0 % at fast_hot (noise bench, one corner at a time). In P2 C1 lies between VBE2 and VG, and .noise puts on VG the amplifier's flicker noise (43 nV/√Hz at 1 kHz, a corner near 10 kHz against a white floor of 15 nV/√Hz at tt) and its closed-loop noise; the inspection takes the amplifier as white noise at γ/h. The three recorded attempts on this row are: the temperature at the branch pole (49 % at tt), band means from sources read at the false operating point above (23 % at tt, not a valid figure), and band means from sources at equilibrium (46 % at worst). The row stays in signoff/pending.
+
+Loop bench at a false operating point at slow_cold
+   In the first whole signoff run (CI, commit eabbef1) the loop bench at slow_cold passed its row with a phase margin of 117° at 12 dB of loop gain. Newton's method, gmin stepping and source stepping had all failed at ss, 2.7 V, 0 C, and ngspice's transient fallback ran 10 µs with the OUT-to-VG inductor open: the OTA's bias lines were still charging (0.3 µA into several picofarads of gate), the OTA drew 1.8 µA instead of 13.7 µA and OUT sat 1.05 V above VCM. With more Newton iterations (itl1 = 2000) the operating point is found directly: OUT − VCM = 4 µV, 13.7 µA, 84.7 dB and 93.5° (`signoff sim signoff/talus.toml loop --corner slow_cold`). The bench now records OUT − VCM at the operating point of each phase and fails above 10 mV, as the noise bench already did.

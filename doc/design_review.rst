@@ -59,7 +59,7 @@ Findings on the plan
      - With the switches held in a phase, VG has no DC path, so the OTA sits open-loop at the noise operating point.
      - minor
      - The noise, loop and mismatch benches set the operating point through an inductor from OUT to VG, open at every analysis frequency.
-     - The noise bench prints vout_op_mv and fails beyond 10 mV.
+     - The noise bench prints vout_op_mv and fails beyond 10 mV; the loop bench fails likewise on either phase's operating point (tests/test_loop_post.py), after a false operating point at slow_cold (design notes).
    * - 10
      - The 6 × 6 MIM array holds 36 units with its dummies. With C_L on MIM as well the chip would be at 91 % of MIM.gR.
      - minor
@@ -131,4 +131,4 @@ Before any bench was written, one 20-cycle channel transient at tt took 59.7 s o
      - 5
      - AC double injection in both phases
 
-The channel transient takes 234 s against the 60 s of the plan, four times over. At three corners these benches add up to about 175 core-minutes without the model bench and the faults, against 100 core-minutes planned with them. The plan is redone so: the longest single run, the settle bench at its slowest corner, sets the wall time of a signoff run on 8 cores (about 25 minutes); the model bench, when it is built, takes its terms from operating-point and AC block runs and not from channel transients, so that the short-emitter fault, which reruns the model row at every corner, costs minutes and not hours; and no further transient bench is added at three corners without removing one.
+The channel transient takes 234 s against the 60 s of the plan, four times over. At three corners these benches add up to about 175 core-minutes without the model bench and the faults, against 100 core-minutes planned with them. The plan is redone so: the longest single run, the settle bench at its slowest corner, sets the wall time of a signoff run on 8 cores (about 25 minutes planned; the CI run of commit eabbef1 took 950 s for the whole signoff run); the model bench, when it is built, takes its terms from operating-point and AC block runs and not from channel transients, so that the short-emitter fault, which reruns the model row at every corner, costs minutes and not hours; and no further transient bench is added at three corners without removing one.

@@ -3,6 +3,20 @@ import numpy as np
 from talus import loopgain, wrdata
 from talus.figures import emit, fail
 
+# With unity feedback through the OUT-to-VG inductor, OUT sits at VCM plus the offset (tens of microvolts);
+# a larger figure means that ngspice returned a point that is not the loop's equilibrium.
+OFFSET_LIMIT_MV = 10.0
+
+
+def check_operating_points(folder):
+    hold, vout_mv, _idd = wrdata.read_table(folder / "loop_op.dat", 3)
+    if sorted(hold.tolist()) != [0.0, 1.0]:
+        raise ValueError("loop_op.dat: expected one operating point in each phase")
+    for phase, offset in zip(hold, vout_mv):
+        if abs(offset) > OFFSET_LIMIT_MV:
+            name = "hold" if phase else "transfer"
+            raise ValueError(f"{name}: V(OUT) - V(VCM) = {offset:.2f} mV at the operating point")
+
 
 def phase_margins(folder, phase):
     freq, (v_out, v_outfb) = wrdata.read(folder / f"loop_{phase}_v.dat", 2, complex_values=True)
@@ -16,6 +30,7 @@ def phase_margins(folder, phase):
 def main():
     folder = wrdata.run_dir()
     try:
+        check_operating_points(folder)
         transfer = phase_margins(folder, "transfer")
         hold = phase_margins(folder, "hold")
     except ValueError as error:

@@ -17,7 +17,30 @@ The filter is the low-pass of Fig. 5 of Enz, Krummenacher and Boukhayma, "Simple
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, run by `signoff` on the configuration signoff/talus.toml. The run that made each figure is named in the last column; RESULTS_PLACEHOLDER
+Every figure below is from the schematic with estimated wire loads and no layout, printed by `signoff run signoff/talus.toml` on the configuration signoff/talus.toml as `.ci/run` calls it, in the CI run of commit eabbef1, except the loop row at slow_cold: in that run its operating point was a false one (see doc/design_notes.rst, "Loop bench at a false operating point at slow_cold"), and its figure is from `signoff sim signoff/talus.toml loop --corner slow_cold` with the bench corrected.
+
+| Row | Limit | tt (3.3 V, 27 C) | slow_cold (ss, 2.7 V, 0 C) | fast_hot (ff, 3.6 V, 70 C) | State |
+|---|---|---|---|---|---|
+| error_tt, error: error after two-point trim, 0 to 70 C | at most 1.5 C | 0.192 C | 0.187 C | 0.196 C | met |
+| error_mismatch: same, 30 mismatch samples at tt | at most 1.5 C | 0.172 to 0.219 C | not run (tt only) | not run (tt only) | met |
+| noise: output noise at 70 C, Bode estimate | at most 0.1 C | 0.0780 C | 0.0782 C | 0.0784 C | met |
+| bode_phase1: phase 1 .noise against the Bode value, 70 C | at most 20 % | 6.1 % | 5.7 % | 6.8 % | met |
+| bode_phase2: phase 2 .noise against the Bode value, 70 C | at most 20 % | 42.4 % | 45.9 % | 39.0 % | missed, in signoff/pending |
+| supply: sensitivity, 2.7 to 3.6 V | at most 0.5 C/V | 0.012 C/V | 0.113 C/V | 0.076 C/V | met |
+| idd: supply current at 3.3 V | at most 35 µA | 24.66 µA | not run (tt only) | not run (tt only) | met |
+| core_startup: PTAT core start from EN | at most 1000 µs | 20.9 µs | 20.9 µs | 20.9 µs | met |
+| settle: OUT within 0.1 C of final after EN | at most 1000 µs | 468 µs | 478 µs | 468 µs | met |
+| phase_margin: OTA in the transfer phase, real load | at least 60° | 92.7° | 93.5° (corrected bench) | 92.2° | met |
+| phases: sequence violations | 0 | 0 | 0 | 0 | met |
+| model: model against transistors | at most 0.5 C | not built | not built | not built | in signoff/pending |
+| error_stretch, error_mismatch_stretch (stretch, gate nothing) | at most 0.75 C | 0.192 C; 0.172 to 0.219 C | 0.187 C | 0.196 C | met |
+| noise_stretch (stretch, gates nothing) | at most 0.05 C | 0.0780 C | 0.0782 C | 0.0784 C | missed |
+
+Other figures of the same run: OUT − VCM at tt reads 49.477, 52.808, 56.157, 59.524 and 62.910 mV at 0, 17.5, 35, 52.5 and 70 C, 7.9 C high before trim (the npn13G2 card's emission coefficient, above); the OTA draws 17.6 µA and has 84.8 dB of DC gain and a unity-gain frequency of 233 kHz in the transfer phase at tt; the phase generator's non-overlap gap is 21.4 ns at tt (18.0 ns at fast_hot, 25.9 ns at slow_cold), with the early phases leading by 7.4 ns. The whole signoff run took 950 s of wall time on 8 cores in that CI run.
+
+doc/channel_tt.png is drawn by `make plots` from the settle bench at tt of that CI run: the non-overlapping phases at the sixth P1 after EN, the core's start and OUT settling from reset.
+
+![Whole channel at tt](doc/channel_tt.png)
 
 ## Set-up and use
 
