@@ -2,18 +2,17 @@ import numpy as np
 
 from talus import loopgain, wrdata
 from talus.figures import emit, fail
-
-# With unity feedback through the OUT-to-VG inductor, OUT sits at VCM plus the offset (tens of microvolts);
-# a larger figure means that ngspice returned a point that is not the loop's equilibrium.
-OFFSET_LIMIT_MV = 10.0
+from talus.noise_bench import OFFSET_LIMIT_V
 
 
 def check_operating_points(folder):
+    """With unity feedback through the OUT-to-VG inductor, OUT sits at VCM plus the offset (microvolts);
+    beyond the noise bench's limit ngspice returned a point that is not the loop's equilibrium."""
     hold, vout_mv, _idd = wrdata.read_table(folder / "loop_op.dat", 3)
     if sorted(hold.tolist()) != [0.0, 1.0]:
         raise ValueError("loop_op.dat: expected one operating point in each phase")
     for phase, offset in zip(hold, vout_mv):
-        if abs(offset) > OFFSET_LIMIT_MV:
+        if abs(offset) * 1e-3 > OFFSET_LIMIT_V:
             name = "hold" if phase else "transfer"
             raise ValueError(f"{name}: V(OUT) - V(VCM) = {offset:.2f} mV at the operating point")
 

@@ -201,7 +201,7 @@ def held_phase(runner, phase):
     return values(log, list(names) + [f"var_{p}" for p in probes])
 
 
-def network(points, gm, gamma, sources, temp_k):
+def network(points, gamma, sources):
     """Fig. 4 inspection of the filter core as simulated: every capacitor, switch and source."""
     point = points["p2"]
     phase_of = {"s1": "p1", "s2": "p2"}
@@ -255,7 +255,7 @@ def main():
         if abs(point["vout_op"]) > OFFSET_LIMIT_V:
             fail(f"{phase}: V(OUT) - V(VCM) = {point['vout_op'] * 1e3:.2f} mV at the operating point")
 
-    net, heights, branches = network(points, gm, gamma, sources, temp_k)
+    net, heights, branches = network(points, gamma, sources)
     alpha = points["p2"]["c1"] / points["p2"]["c"]
     sampled, terms = bode.sampled_variance(net, ["c1", "c2"], points["p2"]["c"], alpha, temp_k)
     direct = net.variance("cout", "p1", temp_k)

@@ -1,5 +1,7 @@
 import numpy as np
 
+from talus.settling import falling_edges, rising_edges
+
 GROUPS = (("p1", "p1e"), ("p2", "p2e"))
 EARLY = (("p1e", "p1"), ("p2e", "p2"))
 PHASES = ("p1", "p1e", "p2", "p2e")
@@ -9,16 +11,16 @@ HOLD_DELAY = 50e-9
 
 
 def crossings(time, value, level, rising):
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0 = value[index]
-    v1 = value[index + 1]
-    t0 = time[index]
-    t1 = time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return rising_edges(time, value, level) if rising else falling_edges(time, value, level)
+
+
+def since_fall(when, spans, falls, earliest=-np.inf):
+    """Time from the last fall of a wave, no earlier than earliest, to when; negative while the wave is still high."""
+    live = [end for (start, end) in spans if start <= when < end]
+    if live:
+        return when - max(live)
+    before = falls[(falls >= earliest) & (falls <= when)]
+    return when - before[-1] if before.size else None
 
 
 def high_intervals(time, value, level):
@@ -76,14 +78,9 @@ def overlaps(time, waves, vdd):
         spans = [span for n in other for span in high_intervals(time, waves[n], low)]
         for name in group:
             for rise in crossings(time, waves[name], low, True):
-                live = [end for (start, end) in spans if start <= rise < end]
-                if live:
-                    gap = rise - max(live)
-                else:
-                    before = falls[falls <= rise]
-                    if before.size == 0:
-                        continue
-                    gap = rise - before[-1]
+                gap = since_fall(rise, spans, falls)
+                if gap is None:
+                    continue
                 gaps.append(gap)
                 if gap < MIN_GAP:
                     violations.append(("overlap", rise, f"{name} rises {gap * 1e9:.2f} ns after the other group falls"))
@@ -101,13 +98,8 @@ def leads(time, waves, vdd):
         for rise, fall in high_intervals(time, waves[main], half):
             if fall >= time[-1]:
                 continue
-            live = [end for (start, end) in early_spans if start <= fall < end]
-            inside = early_falls[(early_falls >= rise) & (early_falls <= fall)]
-            if live:
-                lead = fall - max(live)
-            elif inside.size:
-                lead = fall - inside[-1]
-            else:
+            lead = since_fall(fall, early_spans, early_falls, earliest=rise)
+            if lead is None:
                 violations.append(("early", fall, f"{early} has no fall within this {main} pulse"))
                 continue
             found.append(lead)

@@ -3,7 +3,6 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-17"
 
 
 def spiceinit():
@@ -31,7 +30,7 @@ class Runner:
         deck = self.folder / f"{name}.sp"
         deck.write_text(
             f"{name}\n.include {self.header}\n.include {self.netlist}\n"
-            f".include {ROOT / 'circuits' / 'output_load.spice'}\n{OPTIONS}\n"
+            f".include {ROOT / 'circuits' / 'output_load.spice'}\n"
             f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
