@@ -54,6 +54,9 @@ Benches and measurement
 Whole-channel transient at tt
    Read from the settle bench at tt of the CI run of commit eabbef1 (settle.dat and settle_waves.dat; EN rises at 12.0 µs). The waveforms read were P1, P1E, P2, P2E, RST, VBE1, VBE2, OUT − VCM and EN. RST falls and the first P1 rises at 15.0 µs. The phases then run in order P1E and P1, gap, P2E and P2, gap: P1 falls at 20.012 µs and P2 rises at 20.033 µs, a gap of 21.7 ns, and P1E falls 7.4 ns before P1 (P2E 7.4 ns before P2 at 25.0 µs). VBE1 and VBE2 stay below 25 mV until the first P1; the reset left C1 at VCM, so the first P1 lifts VBE1 to 0.74 V and the first P2 lifts VBE2 to 0.60 V, and from there the core settles: ΔVBE reads 50.8 mV at 25 µs, 54.6 mV at 40 µs and 54.82 mV from 60 µs on. That the core also starts alone is shown by the core bench (20.9 µs with the phases held) and by the 40 µs run with CLK held low (note "Floating plates in reset"). OUT − VCM reads −0.18 mV at the first P1 sample, rises with the filter pole and settles to 54.623 mV, within 0.1 C from 468 µs after EN; that is VCM + ΔVBE to within 0.20 mV of the 54.82 mV read across the VBE nodes, an offset that the two-point trim takes out with the slope.
 
+Supply current waveform at tt
+   The idd bench prints only its average, so its tt deck from the CI run of commit 4f0b49d was run once more with one line added that writes i(vsup) and V(OUT) (a copy, not a signoff bench). The current is about 24 µA between clock edges, with spikes up to 1.02 mA at the phase edges. Averaged over 25 µs windows from 5 µs to 205 µs, it reads 24.64 to 24.75 µA, so the 24.66 µA read over the last five cycles is settled. OUT stayed at 854.6 mV, VCM + ΔVBE, through the record.
+
 Floating VG in the phase-held benches
    With the switches held in a phase, VG has no DC path and the operating point of the loop, noise and mismatch benches is undefined. An inductor from OUT to VG sets it and is open at every analysis frequency.
 
