@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/talus.toml
+CORE_CONFIG = signoff/filter_core.toml
+TEMPS = 0,17.5,35,52.5,70
 
-.PHONY: all deps tables sim test unit signoff pending bench plots clean
+.PHONY: all deps tables sim test unit gds rules signoff pending bench plots layout-plot clean
 
 all: sim
 
@@ -15,33 +17,47 @@ deps:
 tables: deps
 	$(PYTHON) sizing/gmid_sweep.py
 
-# channel at typical, output and reading against temperature
-sim: deps
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+# channel at typical, one 20-cycle transient for each temperature, side by side
+sim: deps gds
+	$(SIGNOFF) sim $(CONFIG) channel_point --corner tt --at temp=$(TEMPS) -j 5
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+# filter core layout, never committed
+gds: deps
+	$(PYTHON) layout/filter_core.py build/gds/filter_core.gds
+
+# the project's own LU.b and wide-metal spacing checks on the drawn filter core
+rules: gds
+	$(PYTHON) scripts/check_lub.py build/gds/filter_core.gds
+	$(PYTHON) scripts/check_wide_spacing.py build/gds/filter_core.gds
+
+signoff: gds
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 # one bench at one corner: make bench BENCH=loop CORNER=slow_cold
 BENCH ?= channel
 CORNER ?= tt
-bench: deps
+bench: gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # doc/channel_tt.png from the settle bench at tt, which this target runs first
-plots: deps
+plots: gds
 	$(PYTHON) -m pip install -q matplotlib
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_waves.py build/signoff/talus.sim.settle/spec/settle/tt doc/channel_tt.png
+
+# doc/filter_core_layout.png from the layout that gds writes
+layout-plot: gds
+	$(PYTHON) scripts/layout_png.py build/gds/filter_core.gds doc/filter_core_layout.png
 
 clean:
 	rm -rf build

@@ -1,39 +1,16 @@
 channel error after two-point trim
-.include circuits/talus_channel.spice
-.include circuits/output_load.spice
-
-* precharge of the filter, in uV above VCM
-.param pre_uv=55000
-
-vsup vdd_src 0 {vdd}
-rsup vdd_src vdd 1
-vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
-rclk clk_src clk 1k
-ven en_src 0 {vdd}
-ren en_src en 1k
-vvcm vcm_src 0 0.8
-rvcm vcm_src vcm 1k
-
-xdut vdd 0 en clk vcm out talus_channel
-xnext out 0 cap_cmim w=36.4u l=36.4u
-
-* start enabled in the transfer phase, the filter at the expected output
-.ic v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0 v(xdut.xphase.seen)={vdd}
-.ic v(xdut.xfc.xsc.c1t)=0.8 v(xdut.xfc.xsc.c2t)=0.8
-
-* plates that float with their switches open get 10 TOhm to ground, which leaves the solution alone
-.option rshunt=1e13
+.include benches/channel_fixture.spice
 
 .control
 set num_threads=1
-save v(out) v(vcm) v(xdut.p1)
+save v(out) v(vcm) v(xdut.p1e)
 foreach celsius 0 17.5 35 52.5 70
   let dvbe_uv = 1.018*179.21*($celsius + 273.15)
   alterparam pre_uv = $&dvbe_uv
   reset
   option temp=$celsius
-  tran 20n 205u
-  wrdata channel_$celsius v(out) v(vcm) v(xdut.p1)
+  tran 100n 205u 0 100n
+  wrdata channel_$celsius v(out) v(vcm) v(xdut.p1e)
 end
 .endc
 .end

@@ -1,4 +1,5 @@
-ptat core start-up and branch ratio
+ptat core start-up with the phases idle, and branch ratio
+.include circuits/next_stage.spice
 
 * supply, core on its own meter
 * the supply ramps up in the first microsecond, because the operating point of the filter core with its
@@ -7,13 +8,13 @@ ptat core start-up and branch ratio
 vsup vdd 0 pwl(0 {vdd*ratio_run} 1u {vdd})
 vcore vdd vdd_core 0
 
-* clock, 100 kHz
-vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+* clock held low, so the retiming flip-flop keeps the filter in reset and no phase edge reaches c1
+vclk clk_src 0 0
 rclk clk_src clk 1k
 
-* enable, low for the first 4 us
+* enable, low for the first 10 us
 * the branch ratio runs hold it high from the start, so that their operating points have the core on
-ven en_src 0 pulse({vdd*ratio_run} {vdd} 4u 5n 5n 1 2)
+ven en_src 0 pulse({vdd*ratio_run} {vdd} 10u 5n 5n 1 2)
 ren en_src en 1k
 
 vvcm vcm_src 0 pwl(0 {0.8*ratio_run} 1u 0.8)
@@ -22,6 +23,7 @@ rvcm vcm_src vcm 1k
 xcore vdd_core 0 en vbe1 vbe2 ibias ptat_core
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
 xphase vdd 0 en clk p1 p1e p2 p2e rst phase_gen
+xnext out p1 0 next_stage
 
 * wire loads between blocks
 xwvbe1 vbe1 0 cparasitic c=25f
@@ -44,73 +46,15 @@ xwen en 0 cparasitic c=40f
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(vbe1) v(vbe2) i(vcore) @n.xcore.xm10.nsg13_hv_pmos[ids]
-tran 100n 100u
 
-* start-up, read where the filter reads: 100 ns before each clock edge
-* the switched capacitor pulls the two nodes together at every phase edge, so readings in between say nothing
-let dv = v(vbe1) - v(vbe2)
+* start-up, 1.2 ms after en so that a start up to the limit is seen
+save v(vdd) v(en) v(vbe1) v(vbe2) v(p1) v(p2) v(rst) i(vcore) @n.xcore.xm10.nsg13_hv_pmos[ids]
+tran 200n 1.21m
+let dvbe = v(vbe1) - v(vbe2)
+let ibias = @n.xcore.xm10.nsg13_hv_pmos[ids]
+wrdata core.dat v(vdd) v(en) dvbe i(vcore) ibias v(p1) v(p2) v(rst)
 let vnom = v(vdd)[length(v(vdd)) - 1]
 set vnom = "$&vnom"
-let vhalf = vnom/2
-
-* a failed meas leaves the value set here, which the checks below catch
-let ten = -1
-let idd_end = 0
-let ibias_end = 0
-let ibias_low = 0
-let ibias_high = 0
-meas tran ten when v(en)=$&vhalf rise=1 > /dev/null
-meas tran idd_end avg i(vcore) from=80u to=100u > /dev/null
-meas tran ibias_end avg @n.xcore.xm10.nsg13_hv_pmos[ids] from=80u to=100u > /dev/null
-meas tran ibias_low min @n.xcore.xm10.nsg13_hv_pmos[ids] from=80u to=100u > /dev/null
-meas tran ibias_high max @n.xcore.xm10.nsg13_hv_pmos[ids] from=80u to=100u > /dev/null
-let times = (vector(20) + 1)*5u - 100n
-let readings = vector(20)
-let k = 0
-set lost = 0
-while k lt 20
-  let tk = times[k]
-  let dvk = 1e3
-  meas tran dvk find dv at=$&tk > /dev/null
-  if dvk gt 100
-    set lost = 1
-  end
-  let readings[k] = dvk
-  let k = k + 1
-end
-let final = readings[19]
-let settled = times[0]
-let k = 18
-while k ge 0
-  if abs(readings[k] - final) gt 0.01*abs(final)
-    let settled = times[k + 1]
-    break
-  end
-  let k = k - 1
-end
-let startup_us = (settled - ten)*1e6
-
-* a dead core reads a tiny, steady dv, so it must not pass as a fast start
-if final lt 0.03 or idd_end lt 1e-6
-  echo "core did not start"
-  let startup_us = 1e6
-end
-if $lost gt 0 or ten lt 0 or ibias_end le 0
-  echo "a reading failed"
-  let startup_us = 1e6
-  let ibias_end = 1e-12
-end
-let dvbe_mv = final*1e3
-let idd_core_ua = idd_end*1e6
-let ibias_ua = ibias_end*1e6
-
-* ibias step at the phase edges: the largest departure from its mean over the last two cycles
-let ibias_dip_pct = 100*(ibias_end - ibias_low)/ibias_end
-if ibias_high - ibias_end gt ibias_end - ibias_low
-  let ibias_dip_pct = 100*(ibias_high - ibias_end)/ibias_end
-end
-print startup_us dvbe_mv idd_core_ua ibias_ua ibias_dip_pct
 
 * branch ratio from emitter currents at operating points of the running core and its load
 * each operating point is the first point of a short transient, because op ignores .ic

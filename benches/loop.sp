@@ -1,5 +1,7 @@
 filter core loop gain, transfer and hold phases
 .include circuits/output_load.spice
+.include circuits/next_stage.spice
+.include circuits/ptat_core.spice
 
 .param hold=0
 
@@ -30,7 +32,11 @@ xfc vdd_fc 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out outfb vg filter_core
 
 * output load and next stage
 xload out vdd output_load
-xnext out 0 cap_cmim w=36.4u l=36.4u
+xnext out p1 0 next_stage
+
+* the next stage holds its last sample while p1 is low, which an operating point cannot know
+.nodeset v(xnext.hold)=0.8
+.option rshunt=1e13
 
 * operating point through an inductor that is open at every analysis frequency
 lop out vg 1e12
@@ -44,13 +50,12 @@ iprobe 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-save v(out) v(outfb) v(vcm) i(vprobe) i(vfc) @n.xfc.xota.xm1.nsg13_hv_pmos[gm]
+save v(out) v(outfb) v(vcm) i(vprobe) i(vfc)
 
 op
 let vout_op_mv = (v(out) - v(vcm))*1e3
 let idd_ota_ua = i(vfc)*1e6
-let gm_us = @n.xfc.xota.xm1.nsg13_hv_pmos[gm]*1e6
-print vout_op_mv idd_ota_ua gm_us
+print vout_op_mv idd_ota_ua
 echo "0 $&vout_op_mv $&idd_ota_ua" > loop_op.dat
 
 ac dec 40 10 1g

@@ -1,5 +1,6 @@
 core and filter core offsets over temperature, one mismatch sample
 .include circuits/output_load.spice
+.include circuits/next_stage.spice
 
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
@@ -19,7 +20,7 @@ rrst rst 0 1k
 xcore vdd 0 en vbe1 vbe2 ibias ptat_core
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
 xload out vdd output_load
-xnext out 0 cap_cmim w=36.4u l=36.4u
+xnext out p1 0 next_stage
 
 * unity feedback for the operating point only, open at any frequency of interest
 lfb out vg 1e9

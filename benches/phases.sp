@@ -1,4 +1,5 @@
 phase generator sequence
+.include circuits/next_stage.spice
 
 * supply, phase generator on its own meter
 vsup vdd 0 {vdd}
@@ -27,6 +28,7 @@ ibias vdd ibias 1.5u
 
 xphase vdd_phase 0 en clk p1 p1e p2 p2e rst phase_gen
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
+xnext out p1 0 next_stage
 
 * wire loads between blocks
 xwp1 p1 0 cparasitic c=30f
@@ -47,8 +49,7 @@ xwen en 0 cparasitic c=40f
 set num_threads=1
 save v(clk) v(en) v(p1) v(p1e) v(p2) v(p2e) v(rst) i(vphase)
 
-* a 2 ns ceiling on the step puts a point inside every 3 ns lead; edges themselves take far shorter steps
-tran 1n 200u 0 2n
+tran 100n 200u 0 100n
 
 meas tran idd_run avg i(vphase) from=0 to=200u
 meas tran idd_on avg i(vphase) from=20u to=50u

@@ -1,6 +1,7 @@
 channel settling from enable with the filter in reset
 .include circuits/talus_channel.spice
 .include circuits/output_load.spice
+.include circuits/next_stage.spice
 
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
@@ -12,7 +13,7 @@ vvcm vcm_src 0 0.8
 rvcm vcm_src vcm 1k
 
 xdut vdd 0 en clk vcm out talus_channel
-xnext out 0 cap_cmim w=36.4u l=36.4u
+xnext out xdut.p1 0 next_stage
 
 * disabled levels of the phases as a first guess for the operating point
 .nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)=0 v(xdut.p2e)=0 v(xdut.rst)={vdd}
@@ -23,8 +24,9 @@ xnext out 0 cap_cmim w=36.4u l=36.4u
 .control
 set num_threads=1
 save v(out) v(vcm) v(xdut.p1) v(en) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.rst) v(xdut.vbe1) v(xdut.vbe2)
-tran 20n 1.212m
-wrdata settle.dat v(out) v(vcm) v(xdut.p1) v(en)
-wrdata settle_waves.dat v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.rst) v(xdut.vbe1) v(xdut.vbe2)
+* 80 cycles: the post needs the output held within its band for the last 20 of them
+tran 100n 812u 0 100n
+wrdata settle.dat v(out) v(vcm) v(xdut.p1e) v(en)
+wrdata settle_waves.dat v(xdut.p1) v(xdut.p2) v(xdut.p2e) v(xdut.rst) v(xdut.vbe1) v(xdut.vbe2)
 .endc
 .end

@@ -1,6 +1,7 @@
 channel supply sensitivity, 2.7 V against 3.6 V
 .include circuits/talus_channel.spice
 .include circuits/output_load.spice
+.include circuits/next_stage.spice
 
 .param supply=2.7
 * precharge at the expected output at 27 C; the extrapolation removes what is left at other temperatures
@@ -16,23 +17,22 @@ vvcm vcm_src 0 0.8
 rvcm vcm_src vcm 1k
 
 xdut vdd 0 en clk vcm out talus_channel
-xnext out 0 cap_cmim w=36.4u l=36.4u
+xnext out xdut.p1 0 next_stage
 
 * start enabled in the transfer phase, the filter at the expected output
-.ic v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0 v(xdut.xphase.seen)={supply}
-.ic v(xdut.xfc.xsc.c1t)=0.8 v(xdut.xfc.xsc.c2t)=0.8
+.ic v(xnext.hold)={0.8 + pre_uv*1e-6} v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0 v(xdut.xphase.seen)={supply}
 
 * plates that float with their switches open get 10 TOhm to ground, which leaves the solution alone
 .option rshunt=1e13
 
 .control
 set num_threads=1
-save v(out) v(vcm) v(xdut.p1)
+save v(out) v(vcm) v(xdut.p1e)
 foreach level 2.7 3.6
   alterparam supply = $level
   reset
-  tran 20n 205u
-  wrdata supply_$level v(out) v(vcm) v(xdut.p1)
+  tran 100n 205u 0 100n
+  wrdata supply_$level v(out) v(vcm) v(xdut.p1e)
 end
 .endc
 .end

@@ -62,13 +62,4 @@ xc_17 vg outfb cap_cmim w=57.68u l=57.68u
 xc_18 vg outfb cap_cmim w=57.68u l=57.68u
 xc_19 vg outfb cap_cmim w=57.68u l=57.68u
 xc_20 vg outfb cap_cmim w=57.68u l=57.68u
-
-* plate and wiring loads
-* bottom plates at about 1 % of their array to substrate, an estimate until the array is extracted
-xpc1b c1b vss cparasitic c=200f
-xpc2b c2b vss cparasitic c=200f
-xpoutfb outfb vss cparasitic c=1p
-xpc1t c1t vss cparasitic c=20f
-xpc2t c2t vss cparasitic c=20f
-xpvg vg vss cparasitic c=30f
 .ends sc_network

@@ -14,20 +14,19 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def main(run_dir, out_png):
     run_dir = Path(run_dir)
-    time, (out, vcm, p1, en) = wrdata.read(run_dir / "settle.dat", 4)
-    time_w, (p1e, p2, p2e, rst, vbe1, vbe2) = wrdata.read(run_dir / "settle_waves.dat", 6)
-    edges, samples = settling.p1_samples(time, out - vcm, p1, np.max(p1))
+    time, (out, vcm, p1e, en) = wrdata.read(run_dir / "settle.dat", 4)
+    time_w, (p1, p2, p2e, rst, vbe1, vbe2) = wrdata.read(run_dir / "settle_waves.dat", 6)
+    edges, samples = settling.p1_samples(time, out - vcm, p1e, np.max(p1e))
     start = settling.rising_edges(time, en, 0.5 * np.max(en))[0]
 
     figure, axes = plt.subplots(3, 1, figsize=(7.5, 7.5))
 
     # phases where the fifth P2 hands over to P1
     first = edges[5]
-    window = (time > first - 5.08e-6) & (time < first - 4.9e-6)
     window_w = (time_w > first - 5.08e-6) & (time_w < first - 4.9e-6)
     axis = axes[0]
-    axis.plot(time_w[window_w] * 1e6, np.interp(time_w[window_w], time, p1), label="P1")
-    axis.plot(time_w[window_w] * 1e6, p1e[window_w], "--", label="P1E")
+    axis.plot(time_w[window_w] * 1e6, p1[window_w], label="P1")
+    axis.plot(time_w[window_w] * 1e6, np.interp(time_w[window_w], time, p1e), "--", label="P1E")
     axis.plot(time_w[window_w] * 1e6, p2[window_w], label="P2")
     axis.plot(time_w[window_w] * 1e6, p2e[window_w], "--", label="P2E")
     axis.set_xlabel("time (us)")
@@ -48,7 +47,7 @@ def main(run_dir, out_png):
     # output settling
     axis = axes[2]
     axis.plot(time * 1e6, (out - vcm) * 1e3, lw=0.6, label="V(OUT) - V(VCM)")
-    axis.plot(edges * 1e6, samples * 1e3, ".", ms=3, label="end of P1")
+    axis.plot(edges * 1e6, samples * 1e3, ".", ms=3, label="fall of P1E")
     final = settling.settled_value(samples)
     axis.axhline(final * 1e3, color="grey", lw=0.6)
     axis.set_xlabel("time (us)")

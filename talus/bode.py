@@ -1,6 +1,7 @@
 # Enz, Krummenacher and Boukhayma, "Simple Thermal Noise Estimation of OTA-based
 # Switched-capacitor Filters", Sections III and IV.
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -16,7 +17,17 @@ class Conductance:
     name: str
     node_a: str
     node_b: str
+    siemens: float
     theta: float = 1.0
+
+
+@dataclass(frozen=True)
+class Source:
+    """Noise that enters through a conductance's own band, as a current across it at theta times its thermal noise."""
+
+    name: str
+    conductance: str
+    theta: float
 
 
 @dataclass
@@ -25,17 +36,27 @@ class Network:
 
     capacitors: dict = field(default_factory=dict)
     conductances: dict = field(default_factory=dict)
+    sources: dict = field(default_factory=dict)
     phases: dict = field(default_factory=dict)
 
     def capacitor(self, name, node_a, node_b, value):
-        if not value > 0:
+        if not value > 0 or not math.isfinite(value):
             raise ValueError(f"capacitor {name}: value {value!r} is not positive")
         self.capacitors[name] = (node_a, node_b, float(value))
 
-    def conductance(self, name, node_a, node_b, theta=1.0):
+    def conductance(self, name, node_a, node_b, siemens, theta=1.0):
+        if not siemens > 0 or not math.isfinite(siemens):
+            raise ValueError(f"conductance {name}: value {siemens!r} is not positive")
         if not np.isfinite(theta) or theta < 0:
             raise ValueError(f"conductance {name}: noise temperature ratio {theta!r}")
-        self.conductances[name] = Conductance(name, node_a, node_b, float(theta))
+        self.conductances[name] = Conductance(name, node_a, node_b, float(siemens), float(theta))
+
+    def source(self, name, conductance, theta):
+        if conductance not in self.conductances:
+            raise ValueError(f"source {name}: unknown conductance {conductance}")
+        if not np.isfinite(theta) or theta < 0:
+            raise ValueError(f"source {name}: noise temperature ratio {theta!r}")
+        self.sources[name] = Source(name, conductance, float(theta))
 
     def phase(self, name, closed):
         unknown = set(closed) - set(self.conductances)
@@ -43,49 +64,73 @@ class Network:
             raise ValueError(f"phase {name}: unknown conductances {sorted(unknown)}")
         self.phases[name] = tuple(closed)
 
-    def seen_capacitance(self, capacitor, shorted):
-        """Capacitance between the capacitor's nodes with the given conductances shorted and the rest removed."""
-        node_a, node_b, _ = self.capacitors[capacitor]
+    def seen(self, node_a, node_b, shorted):
+        """Capacitance between two nodes with the given conductances shorted and the rest removed."""
         find = merged(self, shorted)
-        if find(node_a) == find(node_b):
-            return np.inf
+        a, b = find(node_a), find(node_b)
+        if a == b:
+            return math.inf
 
-        nodes = sorted({find(n) for a, b, _ in self.capacitors.values() for n in (a, b)} | {find(GROUND)})
-        index = {node: k for k, node in enumerate(nodes)}
-        laplacian = np.zeros((len(nodes), len(nodes)))
-        for a, b, value in self.capacitors.values():
-            i, j = index[find(a)], index[find(b)]
-            if i == j:
-                continue
-            laplacian[i, i] += value
-            laplacian[j, j] += value
-            laplacian[i, j] -= value
-            laplacian[j, i] -= value
+        # capacitors of the part that holds both nodes, node b as reference
+        links = merged_capacitors(self, find)
+        reach = connected(links, a)
+        if b not in reach:
+            return 0.0
+        free = sorted(reach - {b})
+        index = {node: k for k, node in enumerate(free)}
+        matrix = np.zeros((len(free), len(free)))
+        for (here, there), value in links.items():
+            for one, other in ((here, there), (there, here)):
+                if one in index:
+                    matrix[index[one], index[one]] += value
+                    if other in index:
+                        matrix[index[one], index[other]] -= value
+        charge = np.zeros(len(free))
+        charge[index[a]] = 1.0
+        return 1.0 / float(np.linalg.solve(matrix, charge)[index[a]])
 
-        # unit charge in at one plate and out at the other
-        charge = np.zeros(len(nodes))
-        charge[index[find(node_a)]] = 1.0
-        charge[index[find(node_b)]] = -1.0
-        voltage = np.linalg.lstsq(laplacian, charge, rcond=None)[0]
-        return 1.0 / (voltage[index[find(node_a)]] - voltage[index[find(node_b)]])
+    def time_constant(self, name, phase):
+        """Short-circuit time constant: the capacitance a conductance charges with every other one of its phase shorted."""
+        item = self.conductances[name]
+        pair = {item.node_a, item.node_b}
+        others = [other for other in self.phases[phase]
+                  if other != name and {self.conductances[other].node_a, self.conductances[other].node_b} != pair]
+        return self.seen(item.node_a, item.node_b, others) / item.siemens
+
+    def order(self, phase):
+        """Conductances of a phase from the fastest to the slowest, parallel ones as one branch."""
+        branches = {}
+        for name in self.phases[phase]:
+            item = self.conductances[name]
+            branches.setdefault(frozenset((item.node_a, item.node_b)), []).append(name)
+        timed = [(self.time_constant(names[0], phase), sorted(names)) for names in branches.values()]
+        return [names for _, names in sorted(timed)]
+
+    def terms(self, capacitor, phase, temp_k):
+        """Eq. 10 taken in order of speed: each conductance with the faster ones shorted and the slower ones open.
+
+        Shorting the branches one at a time from the fastest, each takes kT(1/C before - 1/C after) at its
+        own noise temperature. With every switch faster than the OTA this is exactly Eq. 10."""
+        node_a, node_b, _ = self.capacitors[capacitor]
+        kt = BOLTZMANN * temp_k
+        shorted, found = [], {}
+        before = 1.0 / self.seen(node_a, node_b, shorted)
+        for names in self.order(phase):
+            shorted += names
+            after = 1.0 / self.seen(node_a, node_b, shorted)
+            share = kt * (before - after)
+            total = sum(self.conductances[name].siemens for name in names)
+            for name in names:
+                part = share * self.conductances[name].siemens / total
+                found[name] = self.conductances[name].theta * part
+                for source in self.sources.values():
+                    if source.conductance == name:
+                        found[source.name] = source.theta * part
+            before = after
+        return found
 
     def variance(self, capacitor, phase, temp_k):
-        """Eq. 10 with every conductance whose theta is not one taken as an excess term."""
-        closed = self.phases[phase]
-        excess = [name for name in closed if self.conductances[name].theta != 1.0]
-        plain = [name for name in closed if name not in excess]
-
-        def inverse(shorted):
-            return 1.0 / self.seen_capacitance(capacitor, shorted)
-
-        # Fig. 4a and 4c: every conductance at T
-        total = inverse([]) - inverse(closed)
-
-        # Fig. 4b and 4c for each excess conductance in turn
-        for name in excess:
-            theta = self.conductances[name].theta
-            total += (theta - 1.0) * (inverse(plain) - inverse(plain + [name]))
-        return BOLTZMANN * temp_k * total
+        return sum(self.terms(capacitor, phase, temp_k).values())
 
 
 def merged(network, shorted):
@@ -103,6 +148,28 @@ def merged(network, shorted):
         item = network.conductances[name]
         parent[find(item.node_a)] = find(item.node_b)
     return find
+
+
+def merged_capacitors(network, find):
+    links = {}
+    for a, b, value in network.capacitors.values():
+        a, b = find(a), find(b)
+        if a != b:
+            key = tuple(sorted((a, b)))
+            links[key] = links.get(key, 0.0) + value
+    return links
+
+
+def connected(links, start):
+    reach, queue = {start}, [start]
+    while queue:
+        node = queue.pop()
+        for here, there in links:
+            for one, other in ((here, there), (there, here)):
+                if one == node and other not in reach:
+                    reach.add(other)
+                    queue.append(other)
+    return reach
 
 
 def residue(alpha):
@@ -135,19 +202,19 @@ def feedback_factor(network, phase, output, inverting, amplifier):
     if find(inverting) in fixed:
         return fixed[find(inverting)]
 
-    nodes = sorted({find(n) for a, b, _ in network.capacitors.values() for n in (a, b)} | set(fixed))
+    links = merged_capacitors(network, find)
+    nodes = sorted({node for pair in links for node in pair} | set(fixed))
     free = [node for node in nodes if node not in fixed]
     index = {node: k for k, node in enumerate(free)}
     matrix = np.zeros((len(free), len(free)))
     rhs = np.zeros(len(free))
-    for a, b, value in network.capacitors.values():
-        a, b = find(a), find(b)
+    for (a, b), value in links.items():
         for here, there in ((a, b), (b, a)):
             if here in index:
                 matrix[index[here], index[here]] += value
                 if there in index:
                     matrix[index[here], index[there]] -= value
-                elif there in fixed:
+                else:
                     rhs[index[here]] += value * fixed[there]
     voltage = np.linalg.lstsq(matrix, rhs, rcond=None)[0]
     return float(voltage[index[find(inverting)]])

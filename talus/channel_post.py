@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 from talus import conversion, settling, wrdata
@@ -6,8 +8,8 @@ from talus.figures import emit, fail
 
 def settled_output(path):
     """Extrapolated V(OUT) - V(VCM) and the last sample's distance from it."""
-    time, (out, vcm, p1) = wrdata.read(path, 3)
-    _, samples = settling.p1_samples(time, out - vcm, p1, np.max(p1))
+    time, (out, vcm, p1e) = wrdata.read(path, 3)
+    _, samples = settling.p1_samples(time, out - vcm, p1e, np.max(p1e))
     if samples.size < 15:
         raise ValueError(f"{path}: only {samples.size} P1 samples")
     settled = settling.settled_value(samples)
@@ -18,8 +20,23 @@ def label(temp_c):
     return f"{temp_c:g}".replace(".", "p")
 
 
+def point(folder):
+    """One temperature of make sim: the settled output and its nominal reading."""
+    try:
+        settled, residue = settled_output(folder / "channel_point")
+        reading = conversion.nominal_reading_c(settled)[0]
+    except ValueError as error:
+        fail(str(error))
+    emit("out_mv", settled * 1e3)
+    emit("reading_c", reading)
+    emit("precharge_residue_uv", abs(residue) * 1e6)
+
+
 def main():
     folder = wrdata.run_dir()
+    if sys.argv[1:] == ["--point"]:
+        point(folder)
+        return
     try:
         outputs, residues = [], []
         for temp_c in conversion.TEMPS_C:

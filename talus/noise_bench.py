@@ -8,7 +8,7 @@ import numpy as np
 
 from talus import bode, conversion, wrdata
 from talus.figures import emit, fail
-from talus.spice import Runner, values
+from talus.spice import Runner, noise_sources, values
 
 KELVIN = 273.15
 INDUCTOR_H = 1e9
@@ -17,22 +17,25 @@ NOISE_BAND = "dec 20 1k 10g"
 SOURCE_BAND = "dec 5 1k 1g"
 OTA_FREQS = (2e5, 5e5, 1e6, 2e6)
 OFFSET_LIMIT_V = 10e-3
+CLOCK_HZ = 100e3
+FLICKER_START_HZ = 0.1
+INJECTION_HZ = 1e5
+LOAD_BAND = "dec 5 1meg 1g"
 
-C1_UNITS = [f"xfc.xsc.xc1_{k}" for k in range(1, 5)]
-C2_UNITS = [f"xfc.xsc.xc2_{k}" for k in range(1, 5)]
-C_UNITS = [f"xfc.xsc.xc_{k}" for k in range(1, 21)]
-LOAD_DEVICES = [f"xload.xcl{k}" for k in range(1, 10)]
-SWITCHES = {f"s{k}": f"xfc.xsc.xs{k}" for k in range(1, 9)}
-WIRES = {
-    "c1b": ["xfc.xsc.xpc1b"],
-    "c1t": ["xfc.xsc.xpc1t"],
-    "c2b": ["xfc.xsc.xpc2b"],
-    "c2t": ["xfc.xsc.xpc2t"],
-    "vg": ["xfc.xsc.xpvg", "xfc.xpvg"],
-    "out": ["xfc.xpout", "xfc.xpoutfb", "xfc.xsc.xpoutfb"],
-    "vcm": ["xfc.xpvcm"],
+# plates inside the sampling network, by instance and net
+PLATES = {"c1t": ("xsc", "c1t"), "c1b": ("xsc", "c1b"), "c2t": ("xsc", "c2t"), "c2b": ("xsc", "c2b")}
+TOP_NETS = ("vg", "out", "vcm", "vbe1", "vbe2")
+SAMPLE_NODE = "xnext.hold"
+
+# the switches by the nets they join and the phase that closes them
+SWITCHES = {
+    "s1": ("vbe1", "c1b", "p1"), "s3": ("c1t", "vcm", "p1"), "s5": ("c2t", "vcm", "p1"), "s7": ("c2t", "c2b", "p1"),
+    "s2": ("vbe2", "c1b", "p2"), "s4": ("c1t", "vg", "p2"), "s6": ("c2t", "vg", "p2"), "s8": ("out", "c2b", "p2"),
+    "sampler": ("out", "hold", "p1"),
 }
-INPUT_DEVICE = "xfc.xota.xm2"
+
+# the MIM groups that the rows inspect, by their plates (top plate first)
+MIM_GROUPS = {("c1t", "c1b"): "c1", ("c2t", "c2b"): "c2", ("vg", "out"): "c", ("hold", "0"): "csample"}
 
 # noise runs refer to this isolated source, so no bench source needs an ac value
 REFERENCE = "vnref nref 0 dc 0 ac 1\nrnref nref 0 1k\n"
@@ -47,13 +50,16 @@ rvcm vcm_src vcm 1k
 PHASE_LEVELS = {
     "p1": {"p1": "{vdd}", "p1e": "{vdd}", "p2": "0", "p2e": "0", "rst": "0"},
     "p2": {"p1": "0", "p1e": "0", "p2": "{vdd}", "p2e": "{vdd}", "rst": "0"},
-    "open": {"p1": "0", "p1e": "0", "p2": "0", "p2e": "0", "rst": "0"},
 }
 
+# the released sampler leaves its plate on an off switch alone, and the operating point falls back to a
+# transient one, so a noiseless 1 Tohm resistor holds the plate at VCM, as a held sample would sit; with
+# 2 pF it is open above 0.1 Hz
 FILTER = f"""xcore vdd 0 en vbe1 vbe2 ibias ptat_core
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
 xload out vdd output_load
-xnext out 0 cap_cmim w=36.4u l=36.4u
+xnext out p1 0 next_stage
+rheld {SAMPLE_NODE} vcm 1e12 noisy=0
 lfb out vg {INDUCTOR_H}
 """
 
@@ -63,8 +69,34 @@ def held(phase):
     return "\n".join(lines) + "\n"
 
 
-def capacitance(name):
-    return f"@c.{name}.c1[capacitance]"
+def flicker(name):
+    return any(mark in name for mark in ("flicker", "1overf", "1/f"))
+
+
+def white_and_flicker(leaves, excluded=()):
+    """Variances of the white and the flicker sources, leaving out the devices under the given paths."""
+    kept = [(name, value) for name, value in leaves if not any(f".{path}." in f".{name}" for path in excluded)]
+    white = sum(value ** 2 for name, value in kept if not flicker(name))
+    return white, sum(value ** 2 for name, value in kept if flicker(name))
+
+
+class Names:
+    """ngspice's names of the nets that the bench probes, for the schematic and for the flat extracted core."""
+
+    def __init__(self, circuit):
+        try:
+            self.flat = not circuit.holds("filter_core", "sc_network")
+            join = "_" if self.flat else "."
+            self.nodes = {name: f"xfc.{instance}{join}{net}" for name, (instance, net) in PLATES.items()}
+            self.nodes |= {name: name for name in TOP_NETS} | {"hold": SAMPLE_NODE}
+            for node in self.nodes.values():
+                circuit.require(node)
+        except ValueError as error:
+            raise RuntimeError(str(error)) from None
+        self.logical = {node: name for name, node in self.nodes.items()}
+
+    def v(self, a, b=None):
+        return f"v({self.nodes[a]})" if b is None else f"v({self.nodes[a]},{self.nodes[b]})"
 
 
 def check_device_noise(runner):
@@ -77,8 +109,8 @@ xs b g s 0 sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xcs s 0 cap_cmim w=57.68u l=57.68u
 """
     control = f"""op
-let cap_r = {capacitance('xc')}
-let cap_s = {capacitance('xcs')}
+let cap_r = @c.xc.c1[capacitance]
+let cap_s = @c.xcs.c1[capacitance]
 print cap_r cap_s
 noise v(r) vnref {NOISE_BAND}
 print onoise_total
@@ -154,100 +186,200 @@ def branch_source(r_switch, c1, freqs, resistances, thetas):
     return resistance, theta, pole_hz
 
 
-def ota_block(runner):
-    """Gm from the short-circuit output current and gamma from the input-referred noise floor."""
-    bench = SUPPLIES.replace("vvcm vcm_src 0 0.8\nrvcm vcm_src vcm 1k\n", "") + """xcore vdd 0 en vbe1 vbe2 ibias ptat_core
-vinp inp 0 dc 0.8 ac 1
-xota vdd 0 en inp inn out ibias ota
-lfb out inn INDUCTOR
-cinn inn 0 1
-""".replace("INDUCTOR", str(INDUCTOR_H))
-    short = bench + "cshort out outm 1\nvam outm 0 dc 0\n"
-    log = runner.run("noise_ota_gm", short, "op\nac lin 1 1e4 1e4\nlet gm_ota = abs(i(vam))\nprint gm_ota")
-    gm = values(log, ["gm_ota"])["gm_ota"]
+def load_block(runner, temp_k):
+    """Capacitance, series resistance and noise temperature of the MOS load on OUT.
 
-    loaded = bench + "xload out vdd output_load\n"
-    lines = ["op"]
+    OUT is driven through a noiseless 1 ohm sense resistor, so the sense node carries the load's current and
+    its short-circuit noise. Besides its gate resistance the load's channel puts induced gate noise on OUT,
+    which has no resistance of its own in the model, so the series resistance runs above T, and less so
+    above some 10 MHz."""
+    body = REFERENCE + "vsup vdd 0 {vdd}\nvout out sense dc 0.8 ac 1\nrsense sense 0 1 noisy=0\nxload out vdd output_load\n"
+    lines = ["op", f"noise v(sense) vnref {LOAD_BAND}", "setplot noise1", "wrdata load_si onoise_spectrum",
+             "setplot const", f"ac {LOAD_BAND}", "let z_load = -v(out) / v(sense)",
+             "wrdata load_z real(z_load) imag(z_load)"]
+    runner.run("noise_load", body, "\n".join(lines))
+    try:
+        freqs, (density,) = wrdata.read(runner.folder / "load_si", 1)
+        z_freqs, (real, imaginary) = wrdata.read(runner.folder / "load_z", 2)
+    except ValueError as error:
+        raise RuntimeError(str(error)) from None
+    if not np.allclose(freqs, z_freqs) or np.any(real <= 0) or np.any(imaginary >= 0):
+        raise RuntimeError("the output load does not read as a resistance in series with a capacitance")
+    conductance = real / (real ** 2 + imaginary ** 2)
+    thetas = density ** 2 / (4 * conversion.BOLTZMANN * temp_k * conductance)
+    capacitance = -1.0 / (2 * math.pi * freqs[0] * imaginary[0])
+    return float(np.median(real)), capacitance, freqs, thetas
+
+
+def ota_block(runner, temp_k):
+    """Gm and gamma of the OTA in place, the filter core held in P1 with OUT shorted at AC.
+
+    The short carries the OTA's output current into a noiseless 1 ohm sense resistor, and the VCM
+    source is made noiseless, so the white sources at the sense node are the OTA's own (and the bias
+    it takes from the core). Each spot noise is the integral over a 1 % band."""
+    supplies = SUPPLIES.replace("vvcm vcm_src 0 0.8", "vvcm vcm_src 0 dc 0.8 ac 1")
+    supplies = supplies.replace("rvcm vcm_src vcm 1k", "rvcm vcm_src vcm 1k noisy=0")
+    body = supplies + held("p1") + FILTER + "cshort out sense 1\nrsense sense 0 1 noisy=0\n"
+    lines = ["op", "ac lin 1 1e4 1e4", "let gm_ota = abs(v(sense)) / abs(v(vcm) - v(vg))", "print gm_ota"]
     for freq in OTA_FREQS:
-        lines += [f"noise v(out) vinp lin 1 {freq} {freq}", f"let sin_{int(freq)} = inoise_spectrum^2",
-                  f"print sin_{int(freq)}"]
-    log = runner.run("noise_ota_gamma", loaded, "\n".join(lines))
-    found = values(log, [f"sin_{int(f)}" for f in OTA_FREQS])
-    floor = min(found.values())
-    gamma = floor * gm / (4 * conversion.BOLTZMANN * (runner.temp_c + KELVIN))
-    return gm, gamma
+        lines += [f"noise v(sense) vnref lin 2 {freq} {1.01 * freq} 1", f"echo breakdown_{int(freq)}", "print all"]
+    log = runner.run("noise_ota", body, "\n".join(lines))
+    gm = values(log, ["gm_ota"])["gm_ota"]
+    floor = min(white_and_flicker(noise_sources(log, f"breakdown_{int(freq)}"))[0] / (0.01 * freq)
+                for freq in OTA_FREQS)
+    return gm, floor / (4 * conversion.BOLTZMANN * temp_k * gm)
 
 
-def held_phase(runner, phase):
-    """Operating point, element values and integrated .noise with the switches held in one phase."""
-    body = SUPPLIES + held(phase) + FILTER
-    names = {"vout_op": "v(out) - v(vcm)", "cgg_input": f"@n.{INPUT_DEVICE}.nsg13_hv_pmos[cgg]",
-             "c_next": capacitance("xnext")}
-    names["c1"] = " + ".join(capacitance(u) for u in C1_UNITS)
-    names["c2"] = " + ".join(capacitance(u) for u in C2_UNITS)
-    names["c"] = " + ".join(capacitance(u) for u in C_UNITS)
-    names["c_load"] = " + ".join(f"@n.{d}.nsg13_hv_pmos[cgg]" for d in LOAD_DEVICES)
-    for node, wires in WIRES.items():
-        names[f"wire_{node}"] = " + ".join(capacitance(w) for w in wires)
-    for switch, path in SWITCHES.items():
-        names[f"g_{switch}"] = f"@n.{path}.nsg13_hv_nmos[gds]"
-    lines = ["op"] + [f"let {key} = {expr}\nprint {key}" for key, expr in names.items()]
-    probes = {"p1": ["c1", "c2", "out"], "p2": ["c1", "c2"]}[phase]
-    nodes = {"c1": "v(xfc.xsc.c1t,xfc.xsc.c1b)", "c2": "v(xfc.xsc.c2t,xfc.xsc.c2b)", "out": "v(out)"}
-    for probe in probes:
-        lines += [f"noise {nodes[probe]} vnref {NOISE_BAND}", f"let var_{probe} = onoise_total^2",
-                  f"print var_{probe}"]
+def held_phase(runner, phase, circuit, names):
+    """Operating point, by-net capacitances, switch conductances by injection and .noise by source in one phase."""
+    switches = {name: (a, b) for name, (a, b, closing) in SWITCHES.items() if closing == phase}
+    injections = "".join(f"iinj_{name} {names.nodes[a]} {names.nodes[b]} dc 0 ac 0\n" for name, (a, b) in switches.items())
+    body = SUPPLIES + held(phase) + FILTER + injections + "iinj_vcm 0 vcm dc 0 ac 0\n"
+
+    exprs = {"vout_op": "v(out) - v(vcm)"}
+    for index, capacitor in enumerate(circuit.capacitors()):
+        exprs[f"cap_{index}"] = capacitor.value
+        if capacitor.series:
+            exprs[f"res_{index}"] = capacitor.series
+    gates = circuit.gates(names.nodes["vg"])
+    if not gates:
+        raise RuntimeError("no gate of the netlist is on VG")
+    exprs["cgate_vg"] = " + ".join(gates)
+    lines = ["op"] + [f"let {key} = {expr}\nprint {key}" for key, expr in exprs.items()]
+
+    # each switch is the only resistive path between its nets and the VCM source the only one from the VCM
+    # pin, so one run with every injection on reads each of them
+    lines += [f"alter iinj_{name} ac = 1" for name in switches] + ["alter iinj_vcm ac = 1"]
+    lines += [f"ac lin 1 {INJECTION_HZ} {INJECTION_HZ}"]
+    for name, (a, b) in switches.items():
+        lines += [f"let z_{name} = real({names.v(b)} - {names.v(a)})", f"print z_{name}"]
+    lines += ["let z_vcm = real(v(vcm))", "print z_vcm"]
+
+    probes = {"c1": names.v("c1t", "c1b"), "c2": names.v("c2t", "c2b")}
+    if phase == "p1":
+        probes |= {"csample": names.v("hold"), "out": names.v("out")}
+    for probe, vector in probes.items():
+        lines += [f"noise {vector} vnref {NOISE_BAND} 1", f"echo breakdown_{probe}", "print all"]
     log = runner.run(f"noise_{phase}", body, "\n".join(lines))
-    return values(log, list(names) + [f"var_{p}" for p in probes])
+
+    found = values(log, list(exprs) + [f"z_{name}" for name in switches] + ["z_vcm"])
+    bad = [name for name in switches if not found[f"z_{name}"] > 0]
+    if bad or not found["z_vcm"] > 0:
+        raise RuntimeError(f"{phase}: injection reads no positive resistance across {bad or ['vcm']}")
+    point = {"vout_op": found["vout_op"], "cgate_vg": found["cgate_vg"], "r_vcm": found["z_vcm"]}
+    point["g"] = {name: 1.0 / found[f"z_{name}"] for name in switches}
+    point["caps"] = [(capacitor, found[f"cap_{index}"], found.get(f"res_{index}"))
+                     for index, capacitor in enumerate(circuit.capacitors())]
+    point["noise"] = {probe: noise_sources(log, f"breakdown_{probe}") for probe in probes}
+    return point
 
 
-def network(points, gamma, sources):
-    """Fig. 4 inspection of the filter core as simulated: every capacitor, switch and source."""
-    point = points["p2"]
-    phase_of = {"s1": "p1", "s2": "p2"}
-    branch_theta = {}
+def flicker_at_out(runner, band_hz):
+    """Flicker noise at OUT in the P1 state over the filter's band."""
+    lines = ["op", f"noise v(out) vnref dec 20 {FLICKER_START_HZ} {band_hz} 1", "echo breakdown_flicker", "print all"]
+    log = runner.run("noise_flicker", SUPPLIES + held("p1") + FILTER, "\n".join(lines))
+    return white_and_flicker(noise_sources(log, "breakdown_flicker"))[1]
+
+
+def capacitor_groups(point, names):
+    """Capacitance between the probed nets, summed by net pair; MIM units with their series resistors in parallel."""
+    groups = {}
+    for capacitor, value, series in point["caps"]:
+        a = names.logical.get(capacitor.plus, "0")
+        b = names.logical.get(capacitor.minus, "0")
+        if a == b:
+            continue
+        kind = "mim" if series is not None else "bare"
+        key = (kind, a, b) if kind == "mim" or a < b else (kind, b, a)
+        farads, siemens = groups.get(key, (0.0, 0.0))
+        groups[key] = (farads + value, siemens + (1.0 / series if series else 0.0))
+    return groups
+
+
+def worst_error(errors):
+    """The capacitor whose .noise misses its estimate most, either way, and that miss in percent."""
+    if not errors:
+        raise ValueError("no capacitor was checked")
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, abs(errors[name])
+
+
+def network(points, names, ota, load, sources):
+    """Fig. 4 inspection of the filter core as simulated: every capacitor, switch, source and series resistance."""
+    gm, gamma = ota
+    r_load, c_load, load_freqs, load_thetas = load
     net = bode.Network()
-    net.capacitor("c1", "c1b", "c1t", point["c1"])
-    net.capacitor("c2", "c2t", "c2b", point["c2"])
-    net.capacitor("c", "vg", "out", point["c"])
-    net.capacitor("cout", "out", "0", point["c_load"] + point["c_next"] + point["wire_out"])
-    net.capacitor("cvg", "vg", "0", point["wire_vg"] + point["cgg_input"])
-    for node in ("c1b", "c1t", "c2b", "c2t", "vcm"):
-        net.capacitor(f"c{node}", node, "0", point[f"wire_{node}"])
+    fixed = []
 
-    for name, a, b in [("s3", "c1t", "vcm"), ("s5", "c2t", "vcm"), ("s7", "c2b", "c2t"),
-                       ("s4", "c1t", "vg"), ("s6", "c2t", "vg"), ("s8", "c2b", "out")]:
-        net.conductance(name, a, b)
-    net.conductance("vcm_source", "vcm", "0")
+    for (kind, a, b), (farads, siemens) in capacitor_groups(points["p2"], names).items():
+        if kind == "bare":
+            net.capacitor(f"{a}-{b}", a, b, farads)
+            continue
+        # the sampling capacitor's own resistor belongs to the next stage, as its switch does
+        name = MIM_GROUPS.get((a, b), f"mim_{a}-{b}")
+        inner = f"{name}_plate"
+        net.capacitor(name, inner, b, farads)
+        net.conductance(f"r_{name}", a, inner, siemens, 0.0 if name == "csample" else 1.0)
+        fixed.append(f"r_{name}")
+    missing = [name for name in MIM_GROUPS.values() if name not in net.capacitors]
+    if missing:
+        raise RuntimeError(f"the netlist holds no MIM capacitors for {missing}")
+    net.capacitor("cgate_vg", "vg", "0", points["p2"]["cgate_vg"])
+    net.capacitor("cload", "load", "0", c_load)
+    net.conductance("r_load", "out", "load", 1.0 / r_load)
+    fixed.append("r_load")
+
+    for name, (a, b, phase) in SWITCHES.items():
+        if name not in ("s1", "s2"):
+            net.conductance(name, a, b, points[phase]["g"][name], 0.0 if name == "sampler" else 1.0)
+    net.conductance("vcm_source", "vcm", "0", 1.0 / points["p2"]["r_vcm"])
 
     # each vbe branch is its switch in series with the core's node, at their resistance-weighted temperature;
     # the core's noise is not white, so its resistance and temperature are means over the branch's band
+    branches = {}
     for switch, node in (("s1", "vbe1"), ("s2", "vbe2")):
-        r_switch = 1.0 / points[phase_of[switch]][f"g_{switch}"]
-        resistance, theta, pole_hz = branch_source(r_switch, point["c1"], *sources[node])
-        branch_theta[node] = (resistance, theta, pole_hz)
-        net.conductance(f"{node}_branch", "c1b", "0", (r_switch + theta * resistance) / (r_switch + resistance))
+        phase = SWITCHES[switch][2]
+        r_switch = 1.0 / points[phase]["g"][switch]
+        resistance, theta, pole_hz = branch_source(r_switch, net.capacitors["c1"][2], *sources[node])
+        branches[node] = (resistance, theta, pole_hz)
+        net.conductance(f"{node}_branch", "c1b", "0", 1.0 / (r_switch + resistance),
+                        (r_switch + theta * resistance) / (r_switch + resistance))
 
-    net.conductance("ota_p1", "out", "0", gamma)
-    net.conductance("ota_p2", "out", "0", gamma)
-    net.phase("p1", ["vbe1_branch", "s3", "s5", "s7", "vcm_source", "ota_p1"])
-    net.phase("p2", ["vbe2_branch", "s4", "s6", "s8", "ota_p2"])
+    net.conductance("ota_p1", "out", "0", gm, gamma)
+    net.conductance("ota_p2", "out", "0", gm, gamma)
+    net.phase("p1", ["vbe1_branch", "s3", "s5", "s7", "sampler", "vcm_source", "ota_p1"] + fixed)
+    net.phase("p2", ["vbe2_branch", "s4", "s6", "s8", "ota_p2"] + fixed)
+
+    # the OTA is h·Gm from OUT to ground at gamma/h, and the VCM source's noise reaches OUT through the
+    # non-inverting input as Gm·R more of the same input noise
     heights = {}
     for phase in ("p1", "p2"):
         h = bode.feedback_factor(net, phase, "out", "vg", f"ota_{phase}")
         heights[phase] = h
-        net.conductances[f"ota_{phase}"] = bode.Conductance(f"ota_{phase}", "out", "0", gamma / h)
-    return net, heights, branch_theta
+        net.conductance(f"ota_{phase}", "out", "0", h * gm, gamma / h)
+        net.source(f"vcm_path_{phase}", f"ota_{phase}", gm * points[phase]["r_vcm"] / h)
+
+    # the load's series resistance is far faster than the sampler but lies in series with it on the way
+    # to the sample, so its noise enters the sampler's band at its resistance over the sampler's
+    g_sampler = points["p1"]["g"]["sampler"]
+    sampler_pole_hz = 1.0 / (2 * math.pi * net.time_constant("sampler", "p1"))
+    theta_load = band_weighted(sampler_pole_hz, load_freqs, load_thetas)
+    net.conductances["r_load"] = bode.Conductance("r_load", "out", "load", 1.0 / r_load, theta_load)
+    net.source("load_path", "sampler", theta_load * r_load * g_sampler)
+    return net, heights, branches, theta_load
 
 
 def main():
     runner = Runner()
     temp_k = runner.temp_c + KELVIN
     try:
+        circuit = runner.circuit(FILTER)
+        names = Names(circuit)
         check_device_noise(runner)
         sources = vbe_sources(runner)
-        gm, gamma = ota_block(runner)
-        points = {phase: held_phase(runner, phase) for phase in ("p1", "p2")}
+        load = load_block(runner, temp_k)
+        ota = ota_block(runner, temp_k)
+        points = {phase: held_phase(runner, phase, circuit, names) for phase in ("p1", "p2")}
     except RuntimeError as error:
         fail(str(error))
 
@@ -255,48 +387,80 @@ def main():
         if abs(point["vout_op"]) > OFFSET_LIMIT_V:
             fail(f"{phase}: V(OUT) - V(VCM) = {point['vout_op'] * 1e3:.2f} mV at the operating point")
 
-    net, heights, branches = network(points, gamma, sources)
-    alpha = points["p2"]["c1"] / points["p2"]["c"]
-    sampled, terms = bode.sampled_variance(net, ["c1", "c2"], points["p2"]["c"], alpha, temp_k)
-    direct = net.variance("cout", "p1", temp_k)
-    total = sampled + direct
-    noise_c = math.sqrt(total) / conversion.SLOPE_V_PER_K
+    try:
+        net, heights, branches, theta_load = network(points, names, ota, load, sources)
+    except (RuntimeError, ValueError) as error:
+        fail(str(error))
+    kt = conversion.BOLTZMANN * temp_k
+    c_integrating = net.capacitors["c"][2]
+    alpha = net.capacitors["c1"][2] / c_integrating
+    band_hz = CLOCK_HZ * math.log(1 + alpha) / (2 * math.pi)
+    try:
+        flicker_out = flicker_at_out(runner, band_hz)
+    except RuntimeError as error:
+        fail(str(error))
 
-    errors = {}
-    for phase in ("p1", "p2"):
-        worst = 0.0
-        for cap in ("c1", "c2"):
+    sampled, _ = bode.sampled_variance(net, ["c1", "c2"], c_integrating, alpha, temp_k)
+    direct_terms = net.terms("csample", "p1", temp_k)
+    direct = sum(direct_terms.values())
+    total = sampled + direct
+
+    # white .noise against the estimate, in variance; the sampler's own switch and resistor belong to the next stage
+    worst = {}
+    checked = {"p1": ("c1", "c2", "csample"), "p2": ("c1", "c2")}
+    for phase, capacitors in checked.items():
+        errors = {}
+        for cap in capacitors:
+            excluded = ("xnext",) if cap == "csample" else ()
+            white, low = white_and_flicker(points[phase]["noise"][cap], excluded)
             estimate = net.variance(cap, phase, temp_k)
-            simulated = points[phase][f"var_{cap}"]
-            error = (simulated / estimate - 1.0) * 100
-            emit(f"{cap}_{phase}_noise_uv", math.sqrt(simulated) * 1e6)
+            errors[cap] = (white / estimate - 1.0) * 100
+            emit(f"{cap}_{phase}_noise_uv", math.sqrt(white) * 1e6)
+            emit(f"{cap}_{phase}_flicker_uv", math.sqrt(low) * 1e6)
             emit(f"{cap}_{phase}_bode_uv_est", math.sqrt(estimate) * 1e6)
-            worst = max(worst, abs(error))
-        errors[phase] = worst
+            emit(f"{cap}_{phase}_error_pct", errors[cap])
+        worst[phase] = worst_error(errors)
+    out_white, out_low = white_and_flicker(points["p1"]["noise"]["out"])
 
     print("estimate: clocked noise from the extended Bode theorem, checked against .noise with the switches held")
+    emit("netlist_flat", int(names.flat))
     emit("vout_op_mv", points["p1"]["vout_op"] * 1e3)
-    emit("gm_us", gm * 1e6)
-    emit("gamma", gamma)
+    emit("gm_us", ota[0] * 1e6)
+    emit("gamma", ota[1])
     emit("h_hold", heights["p1"])
     emit("h_transfer", heights["p2"])
-    gon = min(points[p][f"g_{s}"] for p, group in (("p1", "1357"), ("p2", "2468")) for s in (f"s{k}" for k in group))
+    gon = min(points[phase]["g"][name] for name, (_, _, phase) in SWITCHES.items() if name != "sampler")
     emit("gon_min_us", gon * 1e6)
-    emit("gon_over_hgm", gon / (heights["p1"] * gm))
-    emit("c_load_pf", points["p1"]["c_load"] * 1e12)
+    emit("gon_over_hgm", gon / (heights["p1"] * ota[0]))
+    emit("g_sampler_us", points["p1"]["g"]["sampler"] * 1e6)
+    emit("r_vcm_p1_ohm", points["p1"]["r_vcm"])
+    emit("c_load_pf", load[1] * 1e12)
+    emit("r_load_ohm", load[0])
+    emit("theta_load", theta_load)
+    for name in ("c1", "c2", "c", "csample"):
+        emit(f"{name}_pf", net.capacitors[name][2] * 1e12)
     for node, (resistance, theta, pole_hz) in branches.items():
         emit(f"r_{node}_kohm", resistance / 1e3)
         emit(f"theta_{node}", theta)
         emit(f"pole_{node}_khz", pole_hz / 1e3)
+    for phase in ("p1", "p2"):
+        emit(f"pole_ota_{phase}_khz", 1e-3 / (2 * math.pi * net.time_constant(f"ota_{phase}", phase)))
     emit("sampled_uv_est", math.sqrt(sampled) * 1e6)
     emit("direct_uv_est", math.sqrt(direct) * 1e6)
-    emit("out_p1_noise_uv", math.sqrt(points["p1"]["var_out"]) * 1e6)
+    emit("direct_ota_uv_est", math.sqrt(direct_terms["ota_p1"]) * 1e6)
+    emit("direct_vcm_uv_est", math.sqrt(direct_terms["vcm_path_p1"]) * 1e6)
+    emit("direct_load_uv_est", math.sqrt(direct_terms["load_path"]) * 1e6)
     emit("noise_uv_est", math.sqrt(total) * 1e6)
-    emit("sampled_kt_over_c", sampled / (conversion.BOLTZMANN * temp_k / points["p2"]["c"]))
-    emit("direct_kt_over_c", direct / (conversion.BOLTZMANN * temp_k / points["p2"]["c"]))
-    emit("bode_error_phase1_pct", errors["p1"])
-    emit("bode_error_phase2_pct", errors["p2"])
-    emit("noise_c_rms", noise_c)
+    emit("sampled_kt_over_c", sampled / (kt / c_integrating))
+    emit("direct_kt_over_c", direct / (kt / c_integrating))
+    print("wide band: .noise at OUT in P1 to 10 GHz, above the sampler's band; flicker at OUT over the filter's band")
+    emit("out_p1_noise_uv", math.sqrt(out_white + out_low) * 1e6)
+    emit("filter_band_hz", band_hz)
+    emit("flicker_out_uv", math.sqrt(flicker_out) * 1e6)
+    print(f"worst capacitor: {worst['p1'][0]} in phase 1, {worst['p2'][0]} in phase 2")
+    emit("bode_error_phase1_pct", worst["p1"][1])
+    emit("bode_error_phase2_pct", worst["p2"][1])
+    emit("noise_c_rms", math.sqrt(total) / conversion.SLOPE_V_PER_K)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ BAND_C = 0.1
 def main():
     folder = wrdata.run_dir()
     try:
-        time, (out, vcm, p1, en) = wrdata.read(folder / "settle.dat", 4)
-        edges, samples = settling.p1_samples(time, out - vcm, p1, max(p1))
+        time, (out, vcm, p1e, en) = wrdata.read(folder / "settle.dat", 4)
+        edges, samples = settling.p1_samples(time, out - vcm, p1e, max(p1e))
         start = settling.rising_edges(time, en, 0.5 * max(en))
         if start.size != 1:
             raise ValueError(f"expected one enable edge, found {start.size}")
