@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 CONFIG = signoff/talus.toml
 CORE_CONFIG = signoff/filter_core.toml
 TEMPS = 0,17.5,35,52.5,70
+# more than four transients side by side slow each other down on this machine's shared cores
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 .PHONY: all deps tables sim test unit gds rules signoff pending bench plots layout-plot clean
 
@@ -34,8 +36,8 @@ rules: gds
 	$(PYTHON) scripts/check_wide_spacing.py build/gds/filter_core.gds
 
 signoff: gds
-	$(SIGNOFF) run $(CORE_CONFIG)
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CORE_CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"

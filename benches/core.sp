@@ -3,9 +3,8 @@ ptat core start-up with the phases idle, and branch ratio
 
 * supply, core on its own meter
 * the supply ramps up in the first microsecond, because the operating point of the filter core with its
-* plates floating in reset converges at zero supply only; the branch ratio runs start at full supply
-.param ratio_run = 0
-vsup vdd 0 pwl(0 {vdd*ratio_run} 1u {vdd})
+* plates floating in reset converges at zero supply only
+vsup vdd 0 pwl(0 0 1u {vdd})
 vcore vdd vdd_core 0
 
 * clock held low, so the retiming flip-flop keeps the filter in reset and no phase edge reaches c1
@@ -13,11 +12,10 @@ vclk clk_src 0 0
 rclk clk_src clk 1k
 
 * enable, low for the first 10 us
-* the branch ratio runs hold it high from the start, so that their operating points have the core on
-ven en_src 0 pulse({vdd*ratio_run} {vdd} 10u 5n 5n 1 2)
+ven en_src 0 pulse(0 {vdd} 10u 5n 5n 1 2)
 ren en_src en 1k
 
-vvcm vcm_src 0 pwl(0 {0.8*ratio_run} 1u 0.8)
+vvcm vcm_src 0 pwl(0 0 1u 0.8)
 rvcm vcm_src vcm 1k
 
 xcore vdd_core 0 en vbe1 vbe2 ibias ptat_core
@@ -38,11 +36,9 @@ xwvcm vcm 0 cparasitic c=40f
 xwclk clk 0 cparasitic c=40f
 xwen en 0 cparasitic c=40f
 
-* the ratio runs hold the filter core in p2 at their operating points, because the virtual ground has
-* no dc path outside reset and the phase latches are bistable while clk is low; the start-up run starts
-* at zero supply, where every value below is 0
-.ic v(vg)={0.8*ratio_run} v(out)={0.8*ratio_run} v(xphase.s)=0 v(xphase.seen)={vdd*ratio_run}
-.ic v(p1)=0 v(p1e)=0 v(p2)={vdd*ratio_run} v(p2e)={vdd*ratio_run} v(rst)=0
+* every run starts at zero supply
+.ic v(xnext.hold)=0 v(vg)=0 v(out)=0 v(xphase.s)=0 v(xphase.seen)=0
+.ic v(p1)=0 v(p1e)=0 v(p2)=0 v(p2e)=0 v(rst)=0
 
 .control
 set num_threads=1
@@ -56,9 +52,9 @@ wrdata core.dat v(vdd) v(en) dvbe i(vcore) ibias v(p1) v(p2) v(rst)
 let vnom = v(vdd)[length(v(vdd)) - 1]
 set vnom = "$&vnom"
 
-* branch ratio from emitter currents at operating points of the running core and its load
-* each operating point is the first point of a short transient, because op ignores .ic
-alterparam ratio_run = 1
+* branch ratio from the emitter currents of the running core, 290 us after en at each supply
+* a dc operating point of the whole load does not converge at most corners, and ngspice's transient
+* fallback leaves the core unsettled, so each ratio is read at the end of its own start-up
 set dead = 0
 foreach supply $vnom 2.7 3.6
   alterparam vdd = $supply
@@ -66,25 +62,26 @@ foreach supply $vnom 2.7 3.6
   save v(vdd) v(vbe1) v(vbe2) @q.xcore.xq1.qnpn13g2[ie] @q.xcore.xq2a.qnpn13g2[ie] @q.xcore.xq2b.qnpn13g2[ie]
   + @q.xcore.xq2c.qnpn13g2[ie] @q.xcore.xq2d.qnpn13g2[ie] @q.xcore.xq2e.qnpn13g2[ie]
   + @q.xcore.xq2f.qnpn13g2[ie] @q.xcore.xq2g.qnpn13g2[ie] @q.xcore.xq2h.qnpn13g2[ie]
-  tran 1n 2n
-  let i1 = -@q.xcore.xq1.qnpn13g2[ie][0]
-  let i2 = -(@q.xcore.xq2a.qnpn13g2[ie][0] + @q.xcore.xq2b.qnpn13g2[ie][0] + @q.xcore.xq2c.qnpn13g2[ie][0]
-  + + @q.xcore.xq2d.qnpn13g2[ie][0] + @q.xcore.xq2e.qnpn13g2[ie][0] + @q.xcore.xq2f.qnpn13g2[ie][0]
-  + + @q.xcore.xq2g.qnpn13g2[ie][0] + @q.xcore.xq2h.qnpn13g2[ie][0])
+  tran 1u 300u
+  let k = length(v(vdd)) - 1
+  let i1 = -@q.xcore.xq1.qnpn13g2[ie][k]
+  let i2 = -(@q.xcore.xq2a.qnpn13g2[ie][k] + @q.xcore.xq2b.qnpn13g2[ie][k] + @q.xcore.xq2c.qnpn13g2[ie][k]
+  + + @q.xcore.xq2d.qnpn13g2[ie][k] + @q.xcore.xq2e.qnpn13g2[ie][k] + @q.xcore.xq2f.qnpn13g2[ie][k]
+  + + @q.xcore.xq2g.qnpn13g2[ie][k] + @q.xcore.xq2h.qnpn13g2[ie][k])
   let ratio = i2/i1
-  let dv_op = v(vbe1)[0] - v(vbe2)[0]
-  if abs(v(vdd)[0] - $supply) gt 1e-3
-    echo "no operating point at $supply V"
+  let dv_end = v(vbe1)[k] - v(vbe2)[k]
+  if abs(v(vdd)[k] - $supply) gt 1e-3
+    echo "supply not reached at $supply V"
     set dead = 1
     let ratio = 2
   end
-  if i1 lt 1e-6 or dv_op lt 0.03
+  if i1 lt 1e-6 or dv_end lt 0.03
     echo "core dead at $supply V"
     set dead = 1
     let ratio = 2
   end
   let error_ppm = (ratio - 1)*1e6
-  echo "ratio at $supply V: 1 + $&error_ppm ppm, q1 current $&i1, dvbe $&dv_op"
+  echo "ratio at $supply V: 1 + $&error_ppm ppm, q1 current $&i1, dvbe $&dv_end"
   if abs($supply - $vnom) lt 1e-6
     set error_nom = "$&error_ppm"
   end

@@ -52,7 +52,7 @@ Benches and measurement
 -----------------------
 
 Whole-channel transient at tt
-   Read from the settle bench at tt of the CI run of commit eabbef1 (settle.dat and settle_waves.dat; EN rises at 12.0 µs). The waveforms read were P1, P1E, P2, P2E, RST, VBE1, VBE2, OUT − VCM and EN. RST falls and the first P1 rises at 15.0 µs. The phases then run in order P1E and P1, gap, P2E and P2, gap: P1 falls at 20.012 µs and P2 rises at 20.033 µs, a gap of 21.7 ns, and P1E falls 7.4 ns before P1 (P2E 7.4 ns before P2 at 25.0 µs). VBE1 and VBE2 stay below 25 mV until the first P1; the reset left C1 at VCM, so the first P1 lifts VBE1 to 0.74 V and the first P2 lifts VBE2 to 0.60 V, and from there the core settles: ΔVBE reads 50.8 mV at 25 µs, 54.6 mV at 40 µs and 54.82 mV from 60 µs on. That the core also starts alone is shown by the core bench (20.9 µs with the phases held) and by the 40 µs run with CLK held low (note "Floating plates in reset"). OUT − VCM reads −0.18 mV at the first P1 sample, rises with the filter pole and settles to 54.623 mV, within 0.1 C from 468 µs after EN; that is VCM + ΔVBE to within 0.20 mV of the 54.82 mV read across the VBE nodes, an offset that the two-point trim takes out with the slope.
+   Read from the settle bench at tt of the CI run of commit eabbef1 (settle.dat and settle_waves.dat; EN rises at 12.0 µs). The waveforms read were P1, P1E, P2, P2E, RST, VBE1, VBE2, OUT − VCM and EN. RST falls and the first P1 rises at 15.0 µs. The phases then run in order P1E and P1, gap, P2E and P2, gap: P1 falls at 20.012 µs and P2 rises at 20.033 µs, a gap of 21.7 ns, and P1E falls 7.4 ns before P1 (P2E 7.4 ns before P2 at 25.0 µs). VBE1 and VBE2 stay below 25 mV until the first P1; the reset left C1 at VCM, so the first P1 lifts VBE1 to 0.74 V and the first P2 lifts VBE2 to 0.60 V, and from there the core settles: ΔVBE reads 50.8 mV at 25 µs, 54.6 mV at 40 µs and 54.82 mV from 60 µs on. That the core also starts alone is shown by the core bench (15.3 µs at tt with CLK held and the filter in reset) and by the 40 µs run with CLK held low (note "Floating plates in reset"). OUT − VCM reads −0.18 mV at the first P1 sample, rises with the filter pole and settles to 54.623 mV, within 0.1 C from 468 µs after EN; that is VCM + ΔVBE to within 0.20 mV of the 54.82 mV read across the VBE nodes, an offset that the two-point trim takes out with the slope.
 
 Supply current waveform at tt
    The idd bench prints only its average, so its tt deck from the CI run of commit 4f0b49d was run once more with one line added that writes i(vsup) and V(OUT) (a copy, not a signoff bench). The current is about 24 µA between clock edges, with spikes up to 1.02 mA at the phase edges. Averaged over 25 µs windows from 5 µs to 205 µs, it reads 24.64 to 24.75 µA, so the 24.66 µA read over the last five cycles is settled. OUT stayed at 854.6 mV, VCM + ΔVBE, through the record.
@@ -75,8 +75,16 @@ Coloured core noise after the gate lines were decoupled
 Noise sources read at a false operating point
    The VBE nodes were first read with every switch open. The plates of C1 and C2 then float, the operating point fell back to a transient one, and the core was caught with its gate lines still charging: the PMOS mirror carried 2.42 µA and the NMOS pair 2.74 µA, and ΔVBE read 59.6 mV instead of 63.5 mV at 70 C, with twice the low-frequency noise of the running core. Each node is now read while the filter is held in the other phase (VBE1 in P2, VBE2 in P1), where the loop through the OUT-to-VG inductor gives a true operating point, and the bench fails when the two branch currents differ by more than 0.1 %.
 
-Phase 2 inspection misses the amplifier's low-frequency noise
-   With the sources read at equilibrium, bode_error_phase1_pct is 5.7 to 6.8 % at the three corners, and bode_error_phase2_pct is 42.4 % at tt, 45.9 % at slow_cold and 39.0 % at fast_hot (noise bench, one corner at a time). In P2 C1 lies between VBE2 and VG, and .noise puts on VG the amplifier's flicker noise (43 nV/√Hz at 1 kHz, a corner near 10 kHz against a white floor of 15 nV/√Hz at tt) and its closed-loop noise; the inspection takes the amplifier as white noise at γ/h. The three recorded attempts on this row are: the temperature at the branch pole (49 % at tt), band means from sources read at the false operating point above (23 % at tt, not a valid figure), and band means from sources at equilibrium (46 % at worst). The row stays in signoff/pending.
+Phase 2 inspection took the amplifier with C1's lower plate floating
+   With the sources read at equilibrium, bode_error_phase1_pct read 5.7 to 6.8 % at the three corners and bode_error_phase2_pct read 42.4 % at tt, 45.9 % at slow_cold and 39.0 % at fast_hot. The cause first given, the amplifier's flicker noise, was wrong. The per-source breakdown of the P2 run at tt (`noise` with a summary point and `print all`) puts 4.2 µV of flicker in the 15.7 µV on C1, and the white part alone (15.2 µV) was still 32 % above the 13.2 µV estimate in variance. The amplifier puts 8.2 µV of white noise on C1 in P2, and the inspection gave it almost nothing. Each excess conductance was taken with only the plain ones shorted, so the OTA's term saw the VBE2 branch open and C1's lower plate floating. That branch forms a pole of 953 kHz with C1, faster than the loop (240 kHz), so in the OTA's band it is nearer a short. Every conductance of a phase is now taken in order of its short-circuit time constant, with the faster ones shorted and the slower ones open, as C'∞ does in Eq. 10. The comparison is of white noise with white noise, in variance, and the VCM source has its own term through the OTA's non-inverting input. bode_error_phase2_pct then reads 2.4 % at tt, 2.8 % at slow_cold and 2.3 % at fast_hot (noise bench, schematic without wire loads, one corner at a time). The three earlier attempts on this row were the temperature at the branch pole (49 % at tt), band means from sources read at the false operating point above (23 % at tt, not a valid figure) and band means from sources at equilibrium (46 % at worst). This is the fourth.
+
+   The rule has a known limit. Conductances in series within one mode are not split by resistance, and the slower one takes the whole share. At tt an exact solution of the same network gives the OTA 8.5 µV on C1 in P2, against 9.1 µV by the rule and 8.2 µV in .noise, and gives the VBE2 branch and S4 11.3 and 4.5 µV against 11.7 and 1.5 µV by the rule. The total agrees with .noise to 0.3 %, partly because the two errors offset.
+
+Direct noise read with a bare capacitor on OUT
+   The noise row took the direct term as the estimate at OUT in P1 (10.97 µV at tt and 70 C), while .noise at OUT read 27.2 µV. 73 % of that variance was the gate resistance of the load capacitors, which reached OUT at GHz frequencies because the 2 pF of the next stage sat on OUT as a bare capacitor. The next stage is now simulated as a sampling switch and 2 pF released at the end of P1 (circuits/next_stage.spice) in every bench. The direct term is what that sampler takes from OUT without its own switch and capacitor. The inspection carries the sampling capacitor, the MIM series resistors and the load's series resistance. The load's channel adds induced gate noise that has no resistance in the model, so the load enters at 2 to 10 times T over the sampler's band, in series with the sampler. The VCM source reaches OUT through the OTA's non-inverting input and enters at Gm·R_VCM beside γ. At tt the direct estimate reads 12.86 µV against 12.90 µV of white noise on the sampling capacitor, and flicker adds 2.9 µV, which the row does not count. out_p1_noise_uv is the noise at OUT to 10 GHz, above the sampler's band, and is printed only.
+
+Released sampler at the operating point
+   With the next stage's switch open, its plate hangs on an off switch alone. At slow_cold the noise bench's operating point then fell back to a transient one, and in a tt run the same fallback left the core's branches 29 % apart. The channel deck failed its operating point at 35 C and 52.5 C at tt (gmin stepping, source stepping and the transient operating point all failed), and the loop bench failed likewise in the transfer phase. The channel, supply and idd decks now set the plate with the output's precharge (.ic), the loop bench gives it a nodeset and the 10 TΩ shunt of the other decks, and the noise bench holds it at VCM through a noiseless 1 TΩ resistor. The noise bench fails on any transient operating point.
 
 Loop bench at a false operating point at slow_cold
    In the first whole signoff run (CI, commit eabbef1) the loop bench at slow_cold passed its row with a phase margin of 117° at 12 dB of loop gain. Newton's method, gmin stepping and source stepping had all failed at ss, 2.7 V, 0 C, and ngspice's transient fallback ran 10 µs with the OUT-to-VG inductor open: the OTA's bias lines were still charging (0.3 µA into several picofarads of gate), the OTA drew 1.8 µA instead of 13.7 µA and OUT sat 1.05 V above VCM. With more Newton iterations (itl1 = 2000) the operating point is found directly: OUT − VCM = 4 µV, 13.7 µA, 84.7 dB and 93.5° (`signoff sim signoff/talus.toml loop --corner slow_cold`). The bench now records OUT − VCM at the operating point of each phase and fails above 10 mV, as the noise bench already did.
