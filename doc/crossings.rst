@@ -74,9 +74,9 @@ Each figure below was printed by `signoff sim` of the named bench at the named c
    * - ptat_core
      - core
      - ss_passives_bcs
-     - no value, the run is void (a branch ratio run fails, see below)
+     - startup_us = 16.4 us (core bench of commit acad4ef, see below)
      - ≤ 1000 us
-     - not met (not measured)
+     - met
    * - ptat_core
      - core
      - ff_passives_wcs
@@ -217,80 +217,40 @@ Channel readings
 
 The channel transient has no row of its own. As a check of the run, its reading is compared with the typical corner at the same temperature (`signoff sim` of channel_point at tt with `--at temp=0,70`), which read 49.559 mV (3.42 C) at 0 C and 62.975 mV (78.29 C) at 70 C. The readings at the crossings lie within 0.91 C of those values before trim, and the high reading is the NF = 1.018 of the npn13G2 card. The precharge residue is the distance of the last P1 sample from the extrapolated value, at most 18.2 µV (0.10 C at the last sample, which the extrapolation removes) against 13.9 µV at tt and 0 C, so every transient settled from its precharge as expected.
 
-PTAT core bench at ss_passives_bcs
-----------------------------------
+Branch ratio runs of the core bench
+-----------------------------------
 
-The core bench is not measured at ss_passives_bcs, so the core_startup row is listed here as unmet. The start-up transient itself runs: talus.core_post, run on the waveform that this run wrote, reads a start-up of 16.4 µs and a settled ΔVBE of 49.94 mV. The run is voided by the branch ratio runs that follow it. At 3.6 V the operating point is not found, its transient fallback stops with a time step too small at xcore.xq1, and the figures that read it are undefined.
+At commit 40520cd the core bench was void at ss_passives_bcs. Its start-up transient ran (talus.core_post on the waveform read 16.4 µs and a settled ΔVBE of 49.94 mV), but the branch ratio runs that follow it took each operating point as the first point of a 2 ns transient. Newton's method, gmin stepping and source stepping failed at every crossing except ff_passives_wcs at 3.6 V, so the ratio was read from ngspice's transient fallback, and at ss_passives_bcs and 3.6 V the fallback itself stopped with a time step too small at xcore.xq1. Elsewhere the fallback landed in one of two states. In the first the core had not settled (printed ratios of 1.21 to 1.68), and in the second RST stood at VDD together with P2, so the reset switch on the bottom plate of C1 (xsr4) and S2 connected the VCM source to VBE2 and fed 15.5 µA into the Q2 array at ff_passives_wcs.
 
-The ratio runs take each operating point as the first point of a 2 ns transient with the filter held in P2 by .ic. Newton's method, gmin stepping and source stepping fail at every crossing except ff_passives_wcs at 3.6 V, so the ratio is read from ngspice's transient fallback, which lands in one of two states.
+From commit acad4ef the ratio runs start from zero supply like the start-up run, with CLK held, and read the emitter currents 290 µs after EN. The core bench was run again at the four crossings (`signoff sim CONFIG core --corner ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs -j 2`).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - VDD
-     - Printed ratio
-     - ΔVBE in the fallback
-     - ΔVBE settled (start-up run)
-     - State
-   * - ss_cold_high, slow_cold
-     - 3.6 V
-     - 1.2065
-     - 45.46 mV
-     - 49.97 mV
-     - RST low, core not settled
-   * - ss_cold_high, slow_cold
-     - 2.7 V
-     - 1.6159
-     - 38.43 mV
-     - 49.96 mV
-     - RST low, core not settled
-   * - ff_hot_low, fast_hot
-     - 2.7 V
-     - 1.6786
-     - 47.63 mV
-     - 63.48 mV
-     - RST low, core not settled
-   * - ff_hot_low, fast_hot
-     - 3.6 V
-     - 1.3742
-     - 53.75 mV
-     - 63.48 mV
-     - RST low, core not settled
+     - startup_us
+     - ratio at nominal supply
+     - ratio_ppm_per_v
+   * - ss_cold_high
+     - 7.57
+     - 0.99999
+     - −11.2
+   * - ff_hot_low
+     - 21.0
+     - 1.00000
+     - −13.5
+   * - ss_passives_bcs
+     - 16.4
+     - 1.00000
+     - −11.0
    * - ff_passives_wcs
-     - 3.6 V
+     - 17.35
      - 0.99998
-     - 63.51 mV
-     - 63.51 mV
-     - operating point found
-   * - ff_passives_wcs
-     - 2.7 V
-     - dead flag
-     - −67.18 mV
-     - 63.51 mV
-     - RST and P2 high, VCM source 15.5 µA
-   * - ss_passives_bcs
-     - 2.7 V
-     - dead flag
-     - −18.79 mV
-     - 49.94 mV
-     - RST and P2 high, VCM source 9.5 µA
-   * - ss_passives_bcs
-     - 3.6 V
-     - none
-     - none
-     - 49.94 mV
-     - fallback fails, run void
+     - −15.7
 
-The fast_hot lines come from `signoff sim signoff/talus.toml core --corner fast_hot`, which meets the core_startup row at 17.1 µs and prints the same fallback ratios as ff_hot_low.
+The second state above is a DC state of the phase generator with CLK held low. A copy of the start-up run with EN tied to the supply ramp and CLK held low reaches it at tt, ss_passives_bcs and ff_passives_wcs. P2 and RST rise with the supply and stay high, and ΔVBE stays at −108 mV at tt (core current 0.15 µA) for the whole 1.2 ms. With the clock running from 2 µs, the first CLK edge takes RST low and ΔVBE is within 0.4 % of its final value (54.77 mV at tt, 49.68 mV at ss_passives_bcs) 22 µs after the supply ramp. From EN, as the core bench drives it, the core starts within 22 µs at every crossing.
 
-In the first state the core has not settled, and ΔVBE = n·(kT/q)·ln(8/ratio) accounts for the low ΔVBE. A copy of the bench whose ratio runs read the last point of a 300 µs transient from the same fallback state gives, at slow_cold, ratios of 1 − 18.6 ppm at 2.7 V and 1 − 32.5 ppm at 3.6 V with ΔVBE at 49.96 mV, a supply coefficient of −15 ppm/V. Where the operating point is found (ff_passives_wcs at 3.6 V) the ratio is 1 − 18 ppm and ΔVBE equals the settled value of the start-up run. The first state therefore comes from the operating-point method of the bench alone.
-
-In the second state RST is at VDD together with P2, although the bench's .ic asks for RST low. The reset switch on the bottom plate of C1 (xsr4) and S2 then connect the VCM source to VBE2, which carries 15.5 µA into the Q2 array at ff_passives_wcs while the core itself draws 0.39 µA. The same copy of the bench shows that the core does not leave this state in 300 µs (Q1 at 7.2 nA and ΔVBE at −171 mV at ff_passives_wcs, Q1 at 51 nA at ss_passives_bcs).
-
-This second state is a DC state of the phase generator with CLK held low. A copy of the start-up run with EN tied to the supply ramp and CLK held low reaches it at tt, ss_passives_bcs and ff_passives_wcs. P2 and RST rise with the supply and stay high, and ΔVBE stays at −108 mV at tt (core current 0.15 µA) for the whole 1.2 ms. With the clock running from 2 µs, the first CLK edge takes RST low and ΔVBE is within 0.4 % of its final value (54.77 mV at tt, 49.68 mV at ss_passives_bcs) 22 µs after the supply ramp. From EN, as the core bench drives it, the core starts within 22 µs at every crossing.
-
-The branch ratio figures of the core bench (ratio_tt and ratio_ppm_per_v) are therefore not a measurement at any corner run here, apart from ratio_tt at ff_passives_wcs, and they gate no row. The same bench is void at the typical corner (3.3 V, 27 C), where the fallback fails at all three supplies, so the core_startup row is not measured at tt either (`signoff sim signoff/talus.toml core --corner tt`). talus.core_post on that run's waveform reads a start-up of 15.3 µs. More Newton iterations (itl1 = 2000) on a copy of the bench do not change the result at tt.
+At commit 40520cd the same bench was void at the typical corner as well (3.3 V, 27 C), where the fallback failed at all three supplies. With the ratio read from settled start-ups it reads 15.3 µs and −12.1 ppm/V at tt (`signoff sim signoff/talus.toml core --corner tt,slow_cold,fast_hot`).
 
 Not run
 -------
