@@ -4,10 +4,11 @@
 
 * precharge of the filter, in uV above VCM
 .param pre_uv=55000
+.param period=10u
 
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+vclk clk_src 0 pulse(0 {vdd} {period/2} 5n 5n {period/2 - 5n} {period})
 rclk clk_src clk 1k
 ven en_src 0 {vdd}
 ren en_src en 1k

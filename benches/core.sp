@@ -40,6 +40,10 @@ xwen en 0 cparasitic c=40f
 .ic v(xnext.hold)=0 v(vg)=0 v(out)=0 v(xphase.s)=0 v(xphase.seen)=0
 .ic v(p1)=0 v(p1e)=0 v(p2)=0 v(p2e)=0 v(rst)=0
 
+* the default truncation tolerance, because with trtol = 15 a dead core stopped with a time step too small
+* in q1 at the enable edge at slow_cold, and a crash cannot fail the start-up row
+.option trtol=7
+
 .control
 set num_threads=1
 

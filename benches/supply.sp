@@ -4,7 +4,7 @@ channel supply sensitivity, 2.7 V against 3.6 V
 .include circuits/next_stage.spice
 
 .param supply=2.7
-* precharge at the expected output at 27 C; the extrapolation removes what is left at other temperatures
+* precharge of the filter, in uV above VCM, set below at the expected output at the corner's temperature
 .param pre_uv=54700
 
 vsup vdd_src 0 {supply}
@@ -28,10 +28,14 @@ xnext out xdut.p1 0 next_stage
 .control
 set num_threads=1
 save v(out) v(vcm) v(xdut.p1e)
+
+* precharged within a few hundred microvolts, the filter needs ten cycles before the extrapolation
+let dvbe_uv = 1.018*179.21*($temp + 273.15)
 foreach level 2.7 3.6
   alterparam supply = $level
+  alterparam pre_uv = $&dvbe_uv
   reset
-  tran 100n 205u 0 100n
+  tran 100n 105u 0 100n
   wrdata supply_$level v(out) v(vcm) v(xdut.p1e)
 end
 .endc

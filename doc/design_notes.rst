@@ -24,6 +24,17 @@ Dead core at an operating point
 IBIAS dips at the phase edges
    C1 moves about 1 pC onto VBE1 at each phase change, and the self-biased loop followed it: IBIAS fell 46 % at the start of P1 and 31 % at the start of P2, recovering in about 2 µs, so the OTA's Gm dipped during the settling of every phase.
 
+Start-up row blind to the start-up leg
+   The core bench ran with CLK running, so the first P1 tied C1, reset to VCM, to VBE1 and started the core whether or not its start-up leg worked, and the start-up was read on a 5 µs grid (20.897 µs at all three corners). The core bench now holds CLK low, so the filter stays in reset with its switches as load on the VBE nodes, and reads ΔVBE continuously to 1 % of its final value: 15.27 µs at tt, 16.36 µs at slow_cold and 17.12 µs at fast_hot. With the start-up gate tied to enb the core stays off at every corner, drawing 0.3 nA or less 1.2 ms after EN, while ΔVBE creeps up to 31 to 40 mV. A ΔVBE floor alone therefore cannot tell a dead core, so the bench also requires at least 1 µA of core current and a ΔVBE that no longer moves.
+
+Branch ratio from a fallback operating point
+   The ratio runs of the core bench read the first point of a 2 ns transient. Newton's method, gmin stepping and source stepping failed at most corners, so the ratio came from ngspice's transient fallback. There the core had not settled (ratio 1.62 at slow_cold, 2.7 V), or RST and P2 were both high and the VCM source drove VBE2 through the reset switch of C1 and S2 (15.5 µA at ss, 70 C, passives wcs, core dead). At tt and at ss, 0 C, 2.7 V with passives bcs the fallback itself stopped with a time step too small, which voided the start-up row. Each ratio run is now a start-up of its own from zero supply, read 290 µs after EN: 1 − 8.6 ppm at 3.3 V and −12.1 ppm/V at tt, −11.2 ppm/V at slow_cold and −13.5 ppm/V at fast_hot (core bench at each corner).
+
+Reading follows the clock period
+   With the clock changed and nothing else, the settled output at tt read 54.769 mV at 90 kHz, 54.698 mV at 100 kHz and 54.620 mV at 110 kHz, and the clock bench (20 cycles at each clock) gave shifts of 0.43 C at tt, 0.61 C at slow_cold and 0.35 C at fast_hot. Waveforms of the last cycles at tt show the core's loop still recovering at the end of every phase. C1 pulls VBE1 down by 45 mV at the start of P1 and lifts VBE2 by 33 mV at the start of P2. With 15 pF and 5 pF on the mirror's gate lines, the mirror current fell from 2.90 to 2.77 µA after the P1 edge and had come back only to 2.87 µA when P1 ended, and the gate-line capacitors returned their recovery current through R, so Q2 carried 36 nA (1.2 %) more than Q1 at the end of P1. Of the 78 µV that the output moved between 100 and 110 kHz, 68 µV was in VBE1 − VBE2 at the two sample instants, while OUT moved less than 3 µV over the last microsecond of P1. The OTA is settled, and the node that does not settle is the core's loop.
+
+   Three attempts on the row are recorded. With the gate-line decoupling removed, the loop recovers within 3 µs, the two branch currents agree within 0.3 nA at the end of each phase at tt, and the clock bench reads 0.016 C at tt, 0.085 C at slow_cold and 0.025 C at fast_hot, with the supply row at 0.138 C/V at tt. The decoupling also keeps the mirror's noise off the VBE nodes, though: the noise at 70 C rose to 0.093 to 0.096 C and bode_phase1 to 18.0 to 20.4 %, a miss of a binding row that was met, at slow_cold. With 3 pF and 1 pF on the gate lines, bode_phase1 read 8.3 % at slow_cold, and the 100 kHz clock run there stopped with a time step too small, so no shift was measured. With 5 pF on the NMOS gate line alone, bode_phase1 read 13 % and the reading moved by 0.51 C at slow_cold for 10 % of clock, because the capacitor slows the same loop. Every capacitor that filters the mirror's noise sits inside the loop that must recover within a phase, so the decoupling is kept and the clock row stands in signoff/pending. A diagnostic run at slow_cold without the decoupling and with an ideal current source in place of IBIAS (not a bench) gave a larger shift, so the IBIAS dips are not the cause of what is left there. A faster core loop or more branch current may meet both rows and was not tried.
+
 Filter core and OTA
 -------------------
 
@@ -48,8 +59,40 @@ Supply sensitivity of 27 C/V
 Mismatch draws across a reset
    ngspice draws the mismatch of a sample again on `reset`, so a supply comparison that reset the circuit compared two different chips. Supply steps inside one sample use `alter`.
 
+Supply coefficient on the extracted core
+   On the extracted filter core the supply bench reads 0.297 C/V at tt, 0.411 C/V at slow_cold and 0.218 C/V at fast_hot, against 0.012 C/V at tt on the first schematic with its estimated wire loads. The same bench on the schematic without wire loads reads −0.397 C/V at tt, so the coefficient moves by about 110 µV/V at OUT between two sets of parasitics and is set by how the early switches' charge divides at the top plates. The read point does not enter: read between 5 ns and 1 µs ahead of the fall of P1E, the tt figure stays at 0.297 C/V. The top-plate dummies were scaled once up and once down on the extracted core (D1 and D2 to 0.9 and 1.5 µm, then to 0.42 and 0.7 µm): the larger pair read 0.785 C/V at tt, and the smaller pair 0.666 C/V at slow_cold and 0.556 C/V at fast_hot while its tt run stopped with a time step too small in Q1. Neither was kept, and the dummies stay at 0.6 and 1 µm.
+
+Layout
+------
+
+Rows placed over their own channels
+   The first channel router counted a channel's tracks from pins that were already placed, so the row below each channel had no tracks and was drawn over them. Most amplifier nets merged, and LVS reported VDD with VSS, EN, VCM, IBIAS, OUT and VG on the substrate net, with 31 M1.b errors. The track count now comes from each row's device list before placement.
+
+Input pair well ties
+   With one well tie in the middle of the four central pair units, P+ in the tail well was more than 20 µm from a tie, and the kit deck reported LU.a twice. A well tie now follows every two units.
+
+Loop bench on the extracted core
+   The loop bench probed the gm of xfc.xota.xm1, which the extracted netlist does not have, so the phase margin row gave no value at any corner. The probe, which was only printed, was removed. The deck includes the PTAT core itself, because signoff/filter_core.toml lists the filter core alone.
+
 Benches and measurement
 -----------------------
+
+Transient time spent at the edges
+   One 20-cycle channel transient at tt and 35 C took 150 s alone on one core: 42,731 time points, 2,117 a cycle, of which 1,211 were steps under 0.1 ns within the first 100 ns after the two clock edges and 200 were 20 ns steps set by the tran step in the quiet part. A run with ngspice's resource report gave 3.2 Newton iterations a point, 24 % of the points rejected, and 85 % of the time in device evaluation, so the cost follows the 164 PSP devices, which with their internal nodes make 1,332 unknowns. The step ceiling was raised to 100 ns and the truncation tolerance to trtol = 15, and the nine load devices became one nine-finger device: the same transient took about 95 s with 27,043 points, and its settled output moved by 1.5 µV at tt and 35 C and by 0.8 µV at slow_cold and 0 C. The trapezoidal method was twice as fast with 0.1 µV of change at tt and fast_hot, but stopped with a time step too small in Q1 at slow_cold and 0 C, and with xmu = 0.3 it ran but moved the output by 8 µV. A relative tolerance of 2e-4 or 3e-4 stopped likewise in Q1. chgtol = 1e-16 gave 12 % fewer points but only 3 % less time, and KLU 6 % less time, so neither was kept. Eight such transients side by side took about twice as long each as three or four, which is why signoff runs four benches at once.
+
+Supply and clock benches from a precharge at the corner's temperature
+   The supply and clock benches precharge the filter at the expected output at the corner's own temperature and extrapolate after ten cycles. At the three corners the supply figure then moved by less than 0.001 C/V from the 20-cycle runs (0.2975, 0.4109 and 0.2187 C/V against 0.2972, 0.4108 and 0.2182 C/V).
+
+VCM kicked at the fall of P1E
+   Read where P1E falls through half the supply, OUT − VCM carried a 15 mV glitch: S3 and S5 put their channel charge on VCM as they open, and VCM dipped from 800.00 to 784.73 mV within 0.4 ns (settle bench at tt, 800 µs), because it is fed through 1 kΩ and held mainly by the input pair's gate. The clock edge that ends P1 already moves OUT by 130 µV and VCM by 60 µV about 2.5 ns before P1E falls, through the supply and the gate of the OTA. OUT is therefore read 10 ns ahead of the fall of P1E, before the clock edge at every corner, and the settle bench read 54.681 mV there at tt against 69.4 mV at the fall itself.
+
+Repeated time point
+   The settle bench at fast_hot in a full signoff run stopped its post with 'time does not increase': ngspice had written the point at 200.01 µs twice, with the same values. The posts now drop a repeated time point and still fail where time falls.
+
+Dead core stopping the simulator
+   With the dead start-up leg planted, the core bench at slow_cold stopped with a time step too small in Q1 at the enable edge (10.0037 µs), so the fault check saw a crash and not a failed row. The core bench now runs at the default truncation tolerance (trtol = 7), where the dead core reads as not started at every corner and the working core is unchanged.
+
+
 
 Whole-channel transient at tt
    Read from the settle bench at tt of the CI run of commit eabbef1 (settle.dat and settle_waves.dat; EN rises at 12.0 µs). The waveforms read were P1, P1E, P2, P2E, RST, VBE1, VBE2, OUT − VCM and EN. RST falls and the first P1 rises at 15.0 µs. The phases then run in order P1E and P1, gap, P2E and P2, gap: P1 falls at 20.012 µs and P2 rises at 20.033 µs, a gap of 21.7 ns, and P1E falls 7.4 ns before P1 (P2E 7.4 ns before P2 at 25.0 µs). VBE1 and VBE2 stay below 25 mV until the first P1; the reset left C1 at VCM, so the first P1 lifts VBE1 to 0.74 V and the first P2 lifts VBE2 to 0.60 V, and from there the core settles: ΔVBE reads 50.8 mV at 25 µs, 54.6 mV at 40 µs and 54.82 mV from 60 µs on. That the core also starts alone is shown by the core bench (15.3 µs at tt with CLK held and the filter in reset) and by the 40 µs run with CLK held low (note "Floating plates in reset"). OUT − VCM reads −0.18 mV at the first P1 sample, rises with the filter pole and settles to 54.623 mV, within 0.1 C from 468 µs after EN; that is VCM + ΔVBE to within 0.20 mV of the 54.82 mV read across the VBE nodes, an offset that the two-point trim takes out with the slope.

@@ -91,6 +91,66 @@ Cases from the second reading
 
 Resolution of the two cases: case 11 is fixed (the mirror is in the NMOS folding devices); case 12 is wrong as stated, since the pairs did not cancel in simulation, and the charge is handled by dummies on the top plates of C1 and C2.
 
+Findings on the first schematic
+-------------------------------
+
+The first schematic was run in CI on a clean clone, its netlists were read and its noise decks were run again with ngspice's per-source breakdown. A further reading of the plan for the drawn core followed. The findings are numbered on from the cases above. Figures are from the runs named in the last column, on the extracted filter core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Run time. The whole signoff run took 38 min on 8 cores and the settle bench at tt ran past signoff's 30-minute limit for one run (29 and 28 min at the other corners, channel 24 to 27 min, supply 10 min, phases 7 to 8 min). CI failed on time alone.
+     - breaks CI
+     - The time went into the edges: 2,117 time points per cycle, 1,211 of them under 0.1 ns, at 3.2 Newton iterations a point, with 85 % of the time in evaluating the 164 PSP devices and their 1,150 internal nodes. The step ceiling is now 100 ns, trtol is 15, the load is one nine-finger device, the settle record is 80 cycles, the idd bench averages cycles 6 to 10, the phases bench has no 2 ns ceiling, and signoff runs at most four benches side by side. Methods that were faster but failed at a corner are in the design notes.
+     - Bench run times below, from a timed clean-clone run of `.ci/run`. The same 35 C transient at tt moved by 1.5 µV (0.009 C) from the old tolerances to the new.
+   * - 14
+     - Direct noise. .noise at OUT in P1 read 27.2 µV at tt and 70 C against 11.0 µV in the noise row. 73 % of the variance was the gate resistance of the MOS load capacitors, which reached OUT at GHz because a bare 2 pF sat on OUT.
+     - row not supported by its bench
+     - The next stage is a sampling switch and 2 pF released at the end of P1 in every bench (circuits/next_stage.spice). The direct term is what that sampler takes from OUT without its own switch and capacitor, and the inspection carries the load's and the MIM series resistances.
+     - Row bode_phase1, whose worst is taken over C1, C2 and the sampling capacitor: the sampling capacitor reads −0.90 % at tt (noise bench at tt).
+   * - 15
+     - Phase-2 estimator. Each excess conductance was taken with only the plain ones shorted, so the OTA's term saw C1's lower plate floating in P2 and added almost nothing, while .noise put 8.1 µV of the OTA's white noise there (42.4 % at tt).
+     - breaks a binding row
+     - The conductances of a phase are taken in order of their short-circuit time constants, the faster ones shorted and the slower ones open. This is the fourth recorded attempt on the row.
+     - Row bode_phase2 at every corner, 1.49 % at tt. tests/test_bode.py checks the rule against closed forms and an exact Lyapunov solution on networks where the order matters, and shows the old rule failing them.
+   * - 16
+     - Start-up. The core bench clocked the filter, so the first P1 kicked the core on through C1 whether the start-up leg worked or not, and startup_us was read on a 5 µs grid (20.897 µs at all three corners).
+     - a planted fault would pass
+     - CLK is held, so the filter stays in reset with its switches on the VBE nodes, and ΔVBE is read continuously to 1 % of its final value. The branch ratio is read at the end of a settled start-up at each supply.
+     - Row core_startup: 15.3 µs at tt, 16.4 µs at slow_cold, 17.1 µs at fast_hot. The dead start-up leg fault (tests/faults/dead_startup.patch) reads as not started at all three corners.
+   * - 17
+     - Clock. The settled output moved by +0.40 C at 90 kHz and −0.44 C at 110 kHz (tt, 27 C): a node did not settle within a phase.
+     - unbudgeted sensitivity
+     - Measured: the core's loop, slowed by the 15 pF and 5 pF on the mirror's gate lines, was still recovering from C1's charge when each phase ended, and 68 of the 78 µV moved between 100 and 110 kHz at tt lay across the VBE nodes. Removing the decoupling met the row but put bode_phase1 at 20.4 % at slow_cold, and the two smaller decouplings tried failed one row or the other. The decoupling is kept, and the row is open with three recorded attempts.
+     - Row clock of signoff/talus.toml (clock bench, 90, 100 and 110 kHz at the corner's temperature), listed in signoff/pending with its best figure; design notes, "Reading follows the clock period".
+   * - 18
+     - `make sim`, the first command a new user runs, took about 27 min for five temperatures in one process.
+     - usability
+     - `make sim` runs the channel_point bench, one 20-cycle transient a temperature, at the five temperatures side by side.
+     - README; MAKE_SIM_TIME
+   * - 19
+     - With a real sampler the direct estimate still missed .noise by 32 % in variance (12.6 against 10.97 µV), from the VCM source reaching OUT through the OTA's non-inverting input, from the load's induced gate noise, and from flicker counted against a white estimate.
+     - breaks a budget
+     - White noise is compared with white noise, in variance. The VCM path and the load path are terms of their own, and flicker is printed apart as flicker_out_uv.
+     - Row bode_phase1 and the noise row: direct estimate 12.80 µV against 12.74 µV of white noise on the sampling capacitor, noise 0.087 C at tt (noise bench at tt).
+   * - 20
+     - Sampler kick. Read where P1 falls through half the supply, OUT carries the kick of a sampler gated by P1, which has already opened at 2.7 V but not at 3.6 V.
+     - breaks a budget
+     - OUT is read 10 ns ahead of the fall of P1E through half the supply. The fall of P1E itself kicks VCM by 15 mV through S3 and S5, and the clock edge moves OUT and VCM a few nanoseconds earlier, so the read point lies ahead of both.
+     - tests/test_settling.py steps OUT just after the read point and between P1E and P1, and every post reads through talus.settling.p1_samples. Row supply.
+   * - 21
+     - settle_us moved in steps of one clock period (2.1 % at 468 µs), so a 1 % agreement could not hold.
+     - minor
+     - The crossing of the 0.1 C band is interpolated along the decay between the last sample outside it and the first inside it, which is exact for the filter's pole. The record ends 80 cycles after EN and the post fails unless the output then stays in the band for 20 cycles.
+     - Row settle: 468.55 µs at tt on the schematic without wire loads and 475.24 µs on the extracted core. tests/test_settling.py checks the interpolation against an exact exponential.
+
 Bench CPU time
 --------------
 

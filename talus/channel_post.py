@@ -6,11 +6,11 @@ from talus import conversion, settling, wrdata
 from talus.figures import emit, fail
 
 
-def settled_output(path):
+def settled_output(path, least=15):
     """Extrapolated V(OUT) - V(VCM) and the last sample's distance from it."""
     time, (out, vcm, p1e) = wrdata.read(path, 3)
     _, samples = settling.p1_samples(time, out - vcm, p1e, np.max(p1e))
-    if samples.size < 15:
+    if samples.size < least:
         raise ValueError(f"{path}: only {samples.size} P1 samples")
     settled = settling.settled_value(samples)
     return settled, samples[-1] - settled

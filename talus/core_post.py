@@ -40,8 +40,7 @@ def startup_time(time, dvbe, idd, start, band=BAND):
     idd = np.asarray(idd, dtype=float)
     if time.size < 2 or time.size != dvbe.size or time.size != idd.size:
         raise ValueError("waveforms of unequal or too short length")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
+    time, dvbe, idd = settling.distinct_times(time, dvbe, idd)
     after = time >= start
     if np.count_nonzero(after) < 2:
         raise ValueError("the record ends at the enable edge")

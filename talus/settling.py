@@ -22,14 +22,25 @@ def rising_edges(time, signal, level):
     return falling_edges(time, -np.asarray(signal, dtype=float), -level)
 
 
+def distinct_times(time, *waves):
+    """Drop the repeated time points that ngspice writes at some breakpoints; time must never fall."""
+    time = np.asarray(time, dtype=float)
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise ValueError("time does not increase")
+    keep = np.concatenate([steps > 0, [True]])
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("time does not increase")
+    return (time[keep],) + tuple(np.asarray(wave, dtype=float)[keep] for wave in waves)
+
+
 def p1_samples(time, out, p1e, vdd, lead=READ_LEAD_S):
     """OUT at the end of each P1, read just ahead of the fall of P1E, before the next stage's sampler can open."""
     time = np.asarray(time, dtype=float)
     out = np.asarray(out, dtype=float)
     if time.size < 2 or time.size != out.size or time.size != len(p1e):
         raise ValueError("waveforms of unequal or too short length")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
+    time, out, p1e = distinct_times(time, out, p1e)
     edges = falling_edges(time, p1e, 0.5 * vdd) - lead
     edges = edges[edges >= time[0]]
     return edges, np.interp(edges, time, out)

@@ -74,7 +74,7 @@ def test_garbled_waveforms_fail():
     with pytest.raises(ValueError):
         core_post.startup_time([0, 1e-6], [0, 0.05, 0.05], [1e-5, 1e-5], 0)
     with pytest.raises(ValueError):
-        core_post.startup_time([0, 0, 1e-6], [0, 0.05, 0.05], [1e-5] * 3, 0)
+        core_post.startup_time([0, 2e-6, 1e-6], [0, 0.05, 0.05], [1e-5] * 3, 0)
     with pytest.raises(ValueError):
         core_post.startup_time([0, 1e-6, 2e-6], [0, 0.05, 0.05], [1e-5] * 3, 2e-6)
 

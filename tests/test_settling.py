@@ -102,4 +102,17 @@ def test_unsettled_or_garbled_fails():
     with pytest.raises(ValueError):
         settling.p1_samples([0, 1], [0, 1, 2], [0, 1], VDD)
     with pytest.raises(ValueError):
-        settling.p1_samples([0, 0, 1], [0, 1, 2], [0, 1, 0], VDD)
+        settling.p1_samples([0, 2, 1], [0, 1, 2], [0, 1, 0], VDD)
+    with pytest.raises(ValueError):
+        settling.p1_samples([1, 1, 1], [0, 1, 2], [0, 1, 0], VDD)
+
+
+def test_repeated_time_point_is_dropped():
+    # ngspice can write one time point twice at a breakpoint
+    time, out, p1 = clocked_filter(4, 0.0, 1.0)
+    index = 150
+    time = np.insert(time, index, time[index])
+    out = np.insert(out, index, out[index])
+    p1 = np.insert(p1, index, p1[index])
+    _, samples = settling.p1_samples(time, out, p1, VDD)
+    assert np.allclose(samples, 1 - (1 / 1.2) ** np.arange(4))
