@@ -3,8 +3,8 @@ SIGNOFF ?= signoff
 CONFIG = signoff/talus.toml
 CORE_CONFIG = signoff/filter_core.toml
 TEMPS = 0,17.5,35,52.5,70
-# more than four transients side by side slow each other down on this machine's shared cores
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# a channel transient takes 145 s alone and 167 s with four side by side, so signoff gets six cores of eight
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 .PHONY: all deps tables sim test unit gds rules signoff pending bench plots layout-plot clean
 

@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as db
 
+from gds_layout import fail, load, owner, region
+
 # SG13G2 layer table (sg13g2.lyp)
 METAL1 = ("Metal1", (8, 0))
 METALN = [("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Metal4", (50, 0)), ("Metal5", (67, 0))]
@@ -17,48 +19,6 @@ RULES = [("M1.e", *METAL1, 0.3, 1.0, 0.22), ("M1.f", *METAL1, 10.0, 10.0, 0.6)]
 for number, (name, layer) in enumerate(METALN, start=2):
     RULES += [(f"M{number}.e", name, layer, 0.39, 1.0, 0.24), (f"M{number}.f", name, layer, 10.0, 10.0, 0.6)]
 RULES.append(("TM2.bR", *TOPMETAL2, 5.0, 50.0, 5.0))
-
-
-def fail(message):
-    print(f"error: {message}", file=sys.stderr)
-    raise SystemExit(2)
-
-
-def load(path, top_name=None):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"{path}: {error}")
-    if top_name is not None:
-        top = layout.cell(top_name)
-        if top is None:
-            fail(f"{path}: no cell {top_name}")
-        return layout, top
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        fail(f"{path}: expected one top cell, found {len(tops)}")
-    return layout, tops[0]
-
-
-def region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
-
-
-def owner(layout, top, layer, box):
-    """Name of the deepest cell whose shapes on layer touch box."""
-    index = layout.find_layer(*layer)
-    best, depth = top.name, -1
-    shapes = top.begin_shapes_rec_touching(index, box)
-    while not shapes.at_end():
-        level = len(shapes.path())
-        if level > depth:
-            best, depth = layout.cell(shapes.cell_index()).name, level
-        shapes.next()
-    return best
 
 
 def check_rule(layout, top, rule, name, layer, width, run, space):

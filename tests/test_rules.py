@@ -11,6 +11,8 @@ from tests.cases import rule_cases
 
 ROOT = Path(__file__).resolve().parents[1]
 LUB = ROOT / "scripts" / "check_lub.py"
+# the scripts import their shared GDS helpers from their own folder, as they do when run
+sys.path.insert(0, str(ROOT / "scripts"))
 SPACING = ROOT / "scripts" / "check_wide_spacing.py"
 KIT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
 
@@ -207,7 +209,7 @@ def test_rule_values_are_the_kits():
 
     assert find(values, "LU_b") == 20.0
     kit = {"M1.e": "M1_e", "M1.f": "M1_f", "M2.e": "Mn_e", "M2.f": "Mn_f", "TM2.bR": "TM2_bR"}
-    from scripts import check_wide_spacing
+    import check_wide_spacing
     rules = {rule: (width, run_um, space) for rule, _, _, width, run_um, space in check_wide_spacing.RULES}
     for rule, key in kit.items():
         assert rules[rule] == (find(values, key + "_w"), find(values, key + "_cr"), find(values, key)), rule
@@ -216,7 +218,8 @@ def test_rule_values_are_the_kits():
 def test_layers_are_the_kits():
     text = (KIT_TECH / "sg13g2.lyp").read_text()
     table = dict(re.findall(r"<name>([\w.]+)</name>\s*<source>(\d+/\d+)", text))
-    from scripts import check_lub, check_wide_spacing
+    import check_lub
+    import check_wide_spacing
     expected = {"Activ.drawing": check_lub.ACTIV, "Cont.drawing": check_lub.CONT, "nSD.block": check_lub.NSD_BLOCK,
                 "pSD.drawing": check_lub.PSD, "NWell.drawing": check_lub.NWELL,
                 "PWell.block": check_lub.PWELL_BLOCK, "DigiSub.drawing": check_lub.DIGISUB,
