@@ -108,7 +108,7 @@ The first schematic was run in CI on a clean clone, its netlists were read and i
    * - 13
      - Run time. The whole signoff run took 38 min on 8 cores and the settle bench at tt ran past signoff's 30-minute limit for one run (29 and 28 min at the other corners, channel 24 to 27 min, supply 10 min, phases 7 to 8 min). CI failed on time alone.
      - breaks CI
-     - The time went into the edges: 2,117 time points per cycle, 1,211 of them under 0.1 ns, at 3.2 Newton iterations a point, with 85 % of the time in evaluating the 164 PSP devices and their 1,150 internal nodes. The step ceiling is now 100 ns, trtol is 15, the load is one nine-finger device, the settle record is 80 cycles, the idd bench averages cycles 6 to 10, the phases bench has no 2 ns ceiling, and signoff runs at most four benches side by side. Methods that were faster but failed at a corner are in the design notes.
+     - The time went into the edges: 2,117 time points per cycle, 1,211 of them under 0.1 ns, at 3.2 Newton iterations a point, with 85 % of the time in evaluating the 164 PSP devices and their 1,150 internal nodes. The step ceiling is now 100 ns, trtol is 10, the load is one nine-finger device, the settle record is 80 cycles, the idd bench averages cycles 6 to 10, and the phases bench has no 2 ns ceiling. Methods that were faster but failed at a corner are in the design notes.
      - Bench run times below, from a timed clean-clone run of `.ci/run`. The same 35 C transient at tt moved by 1.5 µV (0.009 C) from the old tolerances to the new.
    * - 14
      - Direct noise. .noise at OUT in P1 read 27.2 µV at tt and 70 C against 11.0 µV in the noise row. 73 % of the variance was the gate resistance of the MOS load capacitors, which reached OUT at GHz because a bare 2 pF sat on OUT.
@@ -134,7 +134,7 @@ The first schematic was run in CI on a clean clone, its netlists were read and i
      - `make sim`, the first command a new user runs, took about 27 min for five temperatures in one process.
      - usability
      - `make sim` runs the channel_point bench, one 20-cycle transient a temperature, at the five temperatures side by side.
-     - README; MAKE_SIM_TIME
+     - README. One channel_point transient takes 145 s alone on the extracted core at 35 C, so the five side by side take a few minutes.
    * - 19
      - With a real sampler the direct estimate still missed .noise by 32 % in variance (12.6 against 10.97 µV), from the VCM source reaching OUT through the OTA's non-inverting input, from the load's induced gate noise, and from flicker counted against a white estimate.
      - breaks a budget
@@ -192,3 +192,56 @@ Before any bench was written, one 20-cycle channel transient at tt took 59.7 s o
      - AC double injection in both phases
 
 The channel transient takes 234 s against the 60 s of the plan, four times over. At three corners these benches add up to about 175 core-minutes without the model bench and the faults, against 100 core-minutes planned with them. The plan is redone so: the longest single run, the settle bench at its slowest corner, sets the wall time of a signoff run on 8 cores (about 25 minutes planned; the CI run of commit eabbef1 took 950 s for the whole signoff run); the model bench, when it is built, takes its terms from operating-point and AC block runs and not from channel transients, so that the short-emitter fault, which reruns the model row at every corner, costs minutes and not hours; and no further transient bench is added at three corners without removing one.
+
+Bench run time after the repairs
+--------------------------------
+
+The times below are wall seconds of each run in the timed `.ci/run` on a clean clone of commit 8c930b3 with an empty HOME, signoff running four benches side by side on an 8-core machine of the project's kind, with the extracted filter core. The whole `.ci/run` took 1,893 s of wall time and 110 core-minutes of user time, and the talus configuration's spec group 1,644 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 40
+
+   * - Bench
+     - Before, CPU s at tt
+     - After, wall s (tt, slow_cold, fast_hot)
+     - What runs now
+   * - channel
+     - 1171
+     - 833, 803, 830
+     - five 20.5-cycle transients, 0 to 70 C, step ceiling 100 ns
+   * - settle
+     - 1306
+     - 600, 606, 586
+     - one 80-cycle transient from EN
+   * - clock
+     - (new)
+     - 216, 222, 210
+     - three 10.5-cycle transients at 90, 100 and 110 kHz from a precharge at the corner's temperature
+   * - supply
+     - 451
+     - 168, 164, 163
+     - two 10.5-cycle transients at 2.7 and 3.6 V from a precharge at the corner's temperature
+   * - phases
+     - 330
+     - 114, 113, 103
+     - one 200 µs transient, no step ceiling below 100 ns
+   * - idd
+     - 241
+     - 78 (tt only)
+     - one 10.5-cycle transient, five cycles averaged
+   * - core
+     - 123
+     - 51, 48, 39
+     - start-up with the phases idle and three branch-ratio start-ups
+   * - loop
+     - 5
+     - 10, 14, 11
+     - AC double injection in both phases
+   * - noise
+     - 8
+     - about 30 a corner
+     - block runs, injection and .noise runs with the per-source breakdown
+
+Two budgets are not met. A channel run takes 13.4 to 13.9 minutes against 12, and the whole `.ci/run` took 31.6 minutes against 25. A 20-cycle transient at 35 C takes 145 s alone on the extracted filter core against about 100 s on the schematic, because the extraction holds the input pair as 64 finger devices and the other split devices as their fingers, 128 MOS devices where the schematic has 41. The same transient took 167 s with four benches side by side. Merging the parallel fingers in an extraction of the project's own, which signoff accepts when it matches the schematic and keeps Magic's capacitance, is the next step and was not done. Every figure of the results table moved by less than 0.01 C between the old and the new tolerances on the same circuit (1.5 µV at tt and 35 C, 0.8 µV at slow_cold and 0 C, noise bench unchanged), and settle_us is now interpolated, so it no longer moves in steps of one period.
+

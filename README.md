@@ -17,30 +17,35 @@ The filter is the low-pass of Fig. 5 of Enz, Krummenacher and Boukhayma, "Simple
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads and no layout, printed by `signoff run signoff/talus.toml` on the configuration signoff/talus.toml as `.ci/run` calls it, in the CI run of commit eabbef1, except the loop row at slow_cold: in that run its operating point was a false one (see doc/design_notes.rst, "Loop bench at a false operating point at slow_cold"), and its figure is from `signoff sim signoff/talus.toml loop --corner slow_cold` with the bench corrected.
+The filter core is drawn (doc/filter_core_layout.png, 290,239 µm² with 119,771 µm² of MIM) and signs off on its own configuration, signoff/filter_core.toml: zero DRC errors, an LVS match, and the phase margin row on the extracted core, SIGNOFF PASS. Every bench of signoff/talus.toml simulates that extracted filter core, with the PTAT core and the phase generator as schematics. The figures below are printed by `signoff run signoff/talus.toml` as `.ci/run` calls it, in a timed run of `.ci/run` on a clean clone of commit 8c930b3 with an empty HOME on an 8-core machine of the project's kind, which ended SIGNOFF OPEN. Rows marked extracted ran on the extracted filter core.
 
 | Row | Limit | tt (3.3 V, 27 C) | slow_cold (ss, 2.7 V, 0 C) | fast_hot (ff, 3.6 V, 70 C) | State |
 |---|---|---|---|---|---|
-| error_tt, error: error after two-point trim, 0 to 70 C | at most 1.5 C | 0.192 C | 0.187 C | 0.196 C | met |
-| error_mismatch: same, 30 mismatch samples at tt | at most 1.5 C | 0.172 to 0.219 C | not run (tt only) | not run (tt only) | met |
-| noise: output noise at 70 C, Bode estimate | at most 0.1 C | 0.0780 C | 0.0782 C | 0.0784 C | met |
-| bode_phase1: phase 1 .noise against the Bode value, 70 C | at most 20 % | 6.1 % | 5.7 % | 6.8 % | met |
-| bode_phase2: phase 2 .noise against the Bode value, 70 C | at most 20 % | 42.4 % | 45.9 % | 39.0 % | missed, in signoff/pending |
-| supply: sensitivity, 2.7 to 3.6 V | at most 0.5 C/V | 0.012 C/V | 0.113 C/V | 0.076 C/V | met |
-| idd: supply current at 3.3 V | at most 35 µA | 24.66 µA | not run (tt only) | not run (tt only) | met |
-| core_startup: PTAT core start from EN | at most 1000 µs | 20.9 µs | 20.9 µs | 20.9 µs | met |
-| settle: OUT within 0.1 C of final after EN | at most 1000 µs | 468 µs | 478 µs | 468 µs | met |
-| phase_margin: OTA in the transfer phase, real load | at least 60° | 92.7° | 93.5° (corrected bench) | 92.2° | met |
-| phases: sequence violations | 0 | 0 | 0 | 0 | met |
+| error_tt, error: error after two-point trim, 0 to 70 C (extracted) | at most 1.5 C | 0.197 C | 0.191 C | 0.200 C | met |
+| error_mismatch: same, 30 mismatch samples at tt (extracted) | at most 1.5 C | 0.177 to 0.258 C | not run (tt only) | not run (tt only) | met |
+| noise: output noise at 70 C, Bode estimate on extracted parameters | at most 0.1 C | 0.0872 C | 0.0857 C | 0.0889 C | met |
+| bode_phase1: phase 1 .noise against the Bode value, worst of C1, C2 and the sampling capacitor, 70 C (extracted) | at most 20 % | 1.33 % | 1.81 % | 1.10 % | met |
+| bode_phase2: phase 2 .noise against the Bode value, 70 C (extracted) | at most 20 % | 1.49 % | 1.92 % | 1.21 % | met |
+| supply: sensitivity, 2.7 to 3.6 V (extracted) | at most 0.5 C/V | 0.298 C/V | 0.412 C/V | 0.219 C/V | met |
+| idd: supply current at 3.3 V (extracted) | at most 35 µA | 24.78 µA | not run (tt only) | not run (tt only) | met |
+| core_startup: PTAT core start from EN, phases idle (extracted load) | at most 1000 µs | 15.3 µs | 16.3 µs | 17.1 µs | met |
+| settle: OUT within 0.1 C of final after EN (extracted) | at most 1000 µs | 475 µs | 471 µs | 480 µs | met |
+| phase_margin: OTA in the transfer phase, real load (extracted) | at least 60° | 92.8° | 93.6° | 92.2° | met |
+| phases: sequence violations (extracted load) | 0 | 0 | 0 | 0 | met |
+| clock: reading shift for ±10 % of clock, a row of the project's own (extracted) | at most 0.1 C | 0.43 C | 0.61 C | 0.35 C | missed, in signoff/pending |
 | model: model against transistors | at most 0.5 C | not built | not built | not built | in signoff/pending |
-| error_stretch, error_mismatch_stretch (stretch, gate nothing) | at most 0.75 C | 0.192 C; 0.172 to 0.219 C | 0.187 C | 0.196 C | met |
-| noise_stretch (stretch, gates nothing) | at most 0.05 C | 0.0780 C | 0.0782 C | 0.0784 C | missed |
+| error_stretch, error_mismatch_stretch (stretch, gate nothing) | at most 0.75 C | 0.197 C; 0.177 to 0.258 C | 0.191 C | 0.200 C | met |
+| noise_stretch (stretch, gates nothing) | at most 0.05 C | 0.0872 C | 0.0857 C | 0.0889 C | missed |
 
-Other figures of the same run: OUT − VCM at tt reads 49.477, 52.808, 56.157, 59.524 and 62.910 mV at 0, 17.5, 35, 52.5 and 70 C, 7.9 C high before trim (the npn13G2 card's emission coefficient, above); the OTA draws 17.6 µA and has 84.8 dB of DC gain and a unity-gain frequency of 233 kHz in the transfer phase at tt; the phase generator's non-overlap gap is 21.4 ns at tt (18.0 ns at fast_hot, 25.9 ns at slow_cold), with the early phases leading by 7.4 ns. The whole signoff run took 950 s of wall time on 8 cores in that CI run.
+Other figures of the same run: OUT − VCM reads 49.559 mV at 0 C and 62.975 mV at 70 C at tt, 8.3 C high before trim (the npn13G2 card's emission coefficient, below); the OTA has 85.3 dB of DC gain and a unity-gain frequency of 241 kHz in the transfer phase at tt; the phase generator's non-overlap gap is 21.3 ns at tt (18.0 ns at fast_hot, 25.9 ns at slow_cold), with the early phases leading by 7.4 ns. The planted faults (dead start-up leg, lost non-overlap, missing substrate ties) are caught, and the project's LU.b and wide-metal spacing scripts find no violation in the filter core. The corner crossings are in doc/crossings.rst.
 
-doc/channel_tt.png is drawn by `make plots` from the settle bench at tt of that CI run: the non-overlapping phases at the sixth P1 after EN, the core's start and OUT settling from reset.
+Two budgets of the second release are not met, and are written down in doc/design_review.rst with their figures: a channel bench run takes about 14 minutes at a corner against 12, because the extracted filter core holds the input pair as 64 finger devices where the schematic has two, and the whole `.ci/run` takes about half an hour. The clock row is open with three recorded attempts (doc/design_notes.rst, "Reading follows the clock period").
+
+doc/channel_tt.png is drawn by `make plots` from the settle bench at tt of the CI run of commit eabbef1, on the first schematic: the non-overlapping phases at the sixth P1 after EN, the core's start and OUT settling from reset.
 
 ![Whole channel at tt](doc/channel_tt.png)
+
+![Filter core layout](doc/filter_core_layout.png)
 
 ## Set-up and use
 
@@ -64,7 +69,7 @@ One bench at one corner while designing: `make bench BENCH=loop CORNER=slow_cold
 | EN | input | VDD logic | high runs the channel; low powers it down and resets the filter |
 | CLK | input | VDD logic | 100 kHz, 50 % duty |
 | VCM | input | 0.8 V | analog ground of the filter, through 1 kΩ |
-| OUT | output | VCM + ΔVBE | drives C_L = 80 pF on chip and a next stage of 2 pF, read at the end of P1 |
+| OUT | output | VCM + ΔVBE | drives C_L = 80 pF on chip and the next stage, a sampling switch and 2 pF released at the end of P1; read 10 ns ahead of the fall of P1E |
 
 The reading is T = (V(OUT) − V(VCM))/((k/q)·ln 8) − 273.15 C. It reads several degrees high before trim, because the npn13G2 card has NF = 1.018 with TNF = 1.5e-4/K. The trimmed reading is the straight line through the readings at 0 C and 70 C.
 
