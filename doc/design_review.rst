@@ -196,7 +196,7 @@ The channel transient takes 234 s against the 60 s of the plan, four times over.
 Bench run time after the repairs
 --------------------------------
 
-The times below are wall seconds of each run in the timed `.ci/run` on a clean clone of commit 8c930b3 with an empty HOME, signoff running four benches side by side on an 8-core machine of the project's kind, with the extracted filter core. The whole `.ci/run` took 1,893 s of wall time and 110 core-minutes of user time, and the talus configuration's spec group 1,644 s.
+The times below are wall seconds of each run in the timed `.ci/run` on a clean clone of commit 1320081 with an empty HOME, with signoff running six benches side by side on an 8-core machine of the project's kind and the extracted filter core. The whole `.ci/run` took 1,257 s of wall time and 107 core-minutes of user time, and the talus configuration's spec group 1,107 s. The run of commit 8c930b3 before it, with four benches side by side, took 1,893 s with the channel runs at 803 to 833 s.
 
 .. list-table::
    :header-rows: 1
@@ -208,40 +208,40 @@ The times below are wall seconds of each run in the timed `.ci/run` on a clean c
      - What runs now
    * - channel
      - 1171
-     - 833, 803, 830
+     - 776, 740, 769
      - five 20.5-cycle transients, 0 to 70 C, step ceiling 100 ns
    * - settle
      - 1306
-     - 600, 606, 586
+     - 615, 611, 589
      - one 80-cycle transient from EN
    * - clock
      - (new)
-     - 216, 222, 210
+     - 232, 237, 223
      - three 10.5-cycle transients at 90, 100 and 110 kHz from a precharge at the corner's temperature
    * - supply
      - 451
-     - 168, 164, 163
+     - 152, 153, 143
      - two 10.5-cycle transients at 2.7 and 3.6 V from a precharge at the corner's temperature
    * - phases
      - 330
-     - 114, 113, 103
+     - 115, 117, 114
      - one 200 µs transient, no step ceiling below 100 ns
    * - idd
      - 241
-     - 78 (tt only)
+     - 76 (tt only)
      - one 10.5-cycle transient, five cycles averaged
    * - core
      - 123
-     - 51, 48, 39
+     - 40, 45, 43
      - start-up with the phases idle and three branch-ratio start-ups
    * - loop
      - 5
-     - 10, 14, 11
+     - 10, 14, 17
      - AC double injection in both phases
    * - noise
      - 8
      - about 30 a corner
      - block runs, injection and .noise runs with the per-source breakdown
 
-Two budgets are not met. A channel run takes 13.4 to 13.9 minutes against 12, and the whole `.ci/run` took 31.6 minutes against 25. A 20-cycle transient at 35 C takes 145 s alone on the extracted filter core against about 100 s on the schematic, because the extraction holds the input pair as 64 finger devices and the other split devices as their fingers, 128 MOS devices where the schematic has 41. The same transient took 167 s with four benches side by side. Merging the parallel fingers in an extraction of the project's own, which signoff accepts when it matches the schematic and keeps Magic's capacitance, is the next step and was not done. Every figure of the results table moved by less than 0.01 C between the old and the new tolerances on the same circuit (1.5 µV at tt and 35 C, 0.8 µV at slow_cold and 0 C, noise bench unchanged), and settle_us is now interpolated, so it no longer moves in steps of one period.
+One budget is not met: a channel run takes 12.3 to 12.9 minutes against 12. The faults took 110 s after the spec group. A 20-cycle transient at 35 C takes 145 s alone on the extracted filter core against about 100 s on the schematic, because the extraction holds the input pair as 64 finger devices and the other split devices as their fingers, 128 MOS devices where the schematic has 41. The same transient took 167 s with four benches side by side. Merging the parallel fingers in an extraction of the project's own, which signoff accepts when it matches the schematic and keeps Magic's capacitance, is the next step and was not done. Every figure of the results table moved by less than 0.01 C between the old and the new tolerances on the same circuit (1.5 µV at tt and 35 C, 0.8 µV at slow_cold and 0 C, noise bench unchanged), and settle_us is now interpolated, so it no longer moves in steps of one period.
 

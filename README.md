@@ -17,7 +17,7 @@ The filter is the low-pass of Fig. 5 of Enz, Krummenacher and Boukhayma, "Simple
 
 ## Results
 
-The filter core is drawn (doc/filter_core_layout.png, 290,239 µm² with 119,771 µm² of MIM) and signs off on its own configuration, signoff/filter_core.toml: zero DRC errors, an LVS match, and the phase margin row on the extracted core, SIGNOFF PASS. Every bench of signoff/talus.toml simulates that extracted filter core, with the PTAT core and the phase generator as schematics. The figures below are printed by `signoff run signoff/talus.toml` as `.ci/run` calls it, in a timed run of `.ci/run` on a clean clone of commit 8c930b3 with an empty HOME on an 8-core machine of the project's kind, which ended SIGNOFF OPEN. Rows marked extracted ran on the extracted filter core.
+The filter core is drawn (doc/filter_core_layout.png, 290,239 µm² with 119,771 µm² of MIM) and signs off on its own configuration, signoff/filter_core.toml: zero DRC errors, an LVS match, and the phase margin row on the extracted core, SIGNOFF PASS. Every bench of signoff/talus.toml simulates that extracted filter core, with the PTAT core and the phase generator as schematics. The figures below are printed by `signoff run signoff/talus.toml` as `.ci/run` calls it, in a timed run of `.ci/run` on a clean clone of commit 1320081 with an empty HOME on an 8-core machine of the project's kind, which ended SIGNOFF OPEN after 1,257 s (107 core-minutes). The run of commit 8c930b3 before it, on four cores for signoff, printed the same figures. Rows marked extracted ran on the extracted filter core.
 
 | Row | Limit | tt (3.3 V, 27 C) | slow_cold (ss, 2.7 V, 0 C) | fast_hot (ff, 3.6 V, 70 C) | State |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The filter core is drawn (doc/filter_core_layout.png, 290,239 µm² with 119,771
 
 Other figures of the same run: OUT − VCM reads 49.559 mV at 0 C and 62.975 mV at 70 C at tt, 8.3 C high before trim (the npn13G2 card's emission coefficient, below); the OTA has 85.3 dB of DC gain and a unity-gain frequency of 241 kHz in the transfer phase at tt; the phase generator's non-overlap gap is 21.3 ns at tt (18.0 ns at fast_hot, 25.9 ns at slow_cold), with the early phases leading by 7.4 ns. The planted faults (dead start-up leg, lost non-overlap, missing substrate ties) are caught, and the project's LU.b and wide-metal spacing scripts find no violation in the filter core. The corner crossings are in doc/crossings.rst.
 
-Two budgets of the second release are not met, and are written down in doc/design_review.rst with their figures: a channel bench run takes about 14 minutes at a corner against 12, because the extracted filter core holds the input pair as 64 finger devices where the schematic has two, and the whole `.ci/run` takes about half an hour. The clock row is open with three recorded attempts (doc/design_notes.rst, "Reading follows the clock period").
+One budget of the second release is not met, and is written down in doc/design_review.rst with its figures: a channel bench run takes 12.3 to 12.9 minutes at a corner against 12, because the extracted filter core holds the input pair as 64 finger devices where the schematic has two. The whole `.ci/run` takes 21 minutes. The clock row is open with three recorded attempts (doc/design_notes.rst, "Reading follows the clock period").
 
 doc/channel_tt.png is drawn by `make plots` from the settle bench at tt of the CI run of commit eabbef1, on the first schematic: the non-overlapping phases at the sixth P1 after EN, the core's start and OUT settling from reset.
 
