@@ -5,6 +5,9 @@ import numpy as np
 from talus import conversion, settling, wrdata
 from talus.figures import emit, fail
 
+# supply and clock runs start from a precharge at the corner's temperature and take ten cycles
+PRECHARGED_SAMPLES = 10
+
 
 def settled_output(path, least=15):
     """Extrapolated V(OUT) - V(VCM) and the last sample's distance from it."""

@@ -1,16 +1,14 @@
 from talus import conversion, wrdata
-from talus.channel_post import settled_output
+from talus.channel_post import PRECHARGED_SAMPLES, settled_output
 from talus.figures import emit, fail
 
 CLOCKS_KHZ = (90, 100, 110)
 NOMINAL_KHZ = 100
-# ten cycles from a precharge at the corner's temperature
-LEAST_SAMPLES = 10
 
 
 def settled_outputs(folder, clocks_khz=CLOCKS_KHZ):
     """Settled V(OUT) - V(VCM) of each clock's transient."""
-    return {khz: settled_output(folder / f"clock_{khz}", LEAST_SAMPLES)[0] for khz in clocks_khz}
+    return {khz: settled_output(folder / f"clock_{khz}", PRECHARGED_SAMPLES)[0] for khz in clocks_khz}
 
 
 def largest_shift_c(readings_c, nominal_khz=NOMINAL_KHZ):

@@ -1,17 +1,15 @@
 from talus import conversion, wrdata
-from talus.channel_post import settled_output
+from talus.channel_post import PRECHARGED_SAMPLES, settled_output
 from talus.figures import emit, fail
 
 SUPPLIES_V = (2.7, 3.6)
-# ten cycles from a precharge at the corner's temperature
-LEAST_SAMPLES = 10
 
 
 def main():
     folder = wrdata.run_dir()
     try:
-        low, _ = settled_output(folder / "supply_2.7", LEAST_SAMPLES)
-        high, _ = settled_output(folder / "supply_3.6", LEAST_SAMPLES)
+        low, _ = settled_output(folder / "supply_2.7", PRECHARGED_SAMPLES)
+        high, _ = settled_output(folder / "supply_3.6", PRECHARGED_SAMPLES)
     except ValueError as error:
         fail(str(error))
     shift = (high - low) / conversion.SLOPE_V_PER_K
