@@ -6,7 +6,7 @@ TEMPS = 0,17.5,35,52.5,70
 # a channel transient takes 145 s alone and 167 s with four side by side, so signoff gets six cores of eight
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all deps tables sim test unit gds rules signoff pending bench plots layout-plot clean
+.PHONY: all deps tables sim test unit gds extract rules signoff pending bench plots layout-plot clean
 
 all: sim
 
@@ -20,7 +20,7 @@ tables: deps
 	$(PYTHON) sizing/gmid_sweep.py
 
 # channel at typical, one 20-cycle transient for each temperature, side by side
-sim: deps gds
+sim: deps extract
 	$(SIGNOFF) sim $(CONFIG) channel_point --corner tt --at temp=$(TEMPS) -j 5
 
 unit: deps
@@ -30,12 +30,17 @@ unit: deps
 gds: deps
 	$(PYTHON) layout/filter_core.py build/gds/filter_core.gds
 
+# Magic's netlist of the drawn core, its parallel fingers merged for the channel benches
+extract: gds
+	$(SIGNOFF) extract $(CORE_CONFIG) filter_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/filter_core.spice build/merged/filter_core.spice
+
 # the project's own LU.b and wide-metal spacing checks on the drawn filter core
 rules: gds
 	$(PYTHON) scripts/check_lub.py build/gds/filter_core.gds
 	$(PYTHON) scripts/check_wide_spacing.py build/gds/filter_core.gds
 
-signoff: gds
+signoff: extract
 	$(SIGNOFF) run -j $(JOBS) $(CORE_CONFIG)
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
@@ -48,11 +53,11 @@ test: unit rules signoff pending
 # one bench at one corner: make bench BENCH=loop CORNER=slow_cold
 BENCH ?= channel
 CORNER ?= tt
-bench: gds
+bench: extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # doc/channel_tt.png from the settle bench at tt, which this target runs first
-plots: gds
+plots: extract
 	$(PYTHON) -m pip install -q matplotlib
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_waves.py build/signoff/talus.sim.settle/spec/settle/tt doc/channel_tt.png

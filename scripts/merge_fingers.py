@@ -1,0 +1,71 @@
+"""Merge the parallel finger devices of an extracted netlist into one instance with m.
+
+Magic writes each finger of a multi-finger MOS as its own device: the OTA's input
+pair (640/1 um, 32 fingers each) becomes 64 devices, and every transient of the
+channel then takes about half as long again as on the schematic. Fingers that
+share all four nets and every parameter (w, l, the junction areas and perimeters)
+are the same device repeated, so they are written once with m set to their count,
+which the kit's model multiplies exactly (currents, charges, noise, and mismatch
+through sqrt(m*w*l)). Fingers that differ in any parameter, such as the edge
+fingers with other drain or source areas, stay separate. Drain and source are
+never swapped to merge more, because the kit's model takes its default areas
+when as is zero and a swap would change which branch it takes.
+
+Parasitic capacitors and every other line are copied unchanged.
+
+    python3 scripts/merge_fingers.py build/extracted/filter_core.spice OUT.spice
+"""
+import sys
+
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def finger_key(fields):
+    """Nets, model and parameters of a MOS line; None for any other line."""
+    if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[5] not in MOS_MODELS:
+        return None
+    params = fields[6:]
+    if any(p.lower().startswith("m=") for p in params):
+        raise SystemExit(f"{fields[0]} already has m=; this script merges plain fingers only")
+    return tuple(fields[1:6]) + tuple(sorted(params))
+
+
+def merge(lines):
+    """Return the lines with identical parallel MOS fingers written once, with m."""
+    first = {}
+    counts = {}
+    out = []
+    for line in lines:
+        fields = line.split()
+        key = finger_key(fields)
+        if key is None:
+            out.append(line.rstrip("\n"))
+            continue
+        if key not in first:
+            first[key] = len(out)
+            out.append(fields)
+        counts[key] = counts.get(key, 0) + 1
+    for key, index in first.items():
+        fields = out[index]
+        count = counts[key]
+        out[index] = " ".join(fields) + (f" m={count}" if count > 1 else "")
+    return out, sum(counts.values()), len(counts)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: merge_fingers.py EXTRACTED.spice OUT.spice")
+    with open(sys.argv[1]) as f:
+        lines = f.readlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise SystemExit(f"{sys.argv[1]}: no .subckt")
+    out, fingers, devices = merge(lines)
+    header = (f"* written by scripts/merge_fingers.py from {sys.argv[1]}: "
+              f"{fingers} MOS fingers as {devices} instances\n")
+    with open(sys.argv[2], "w") as f:
+        f.write(header + "\n".join(out) + "\n")
+    print(f"{sys.argv[2]}: {fingers} MOS fingers as {devices} instances")
+
+
+if __name__ == "__main__":
+    main()
