@@ -6,7 +6,7 @@ TEMPS = 0,17.5,35,52.5,70
 # a channel transient takes 145 s alone and 167 s with four side by side, so signoff gets six cores of eight
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all deps tables sim test unit gds extract rules signoff pending bench plots layout-plot clean
+.PHONY: all deps tables sim test unit gds extract rules signoff pending bench plots layout-plot datasheet clean
 
 all: sim
 
@@ -65,6 +65,12 @@ plots: extract
 # doc/filter_core_layout.png from the layout that gds writes
 layout-plot: gds
 	$(PYTHON) scripts/layout_png.py build/gds/filter_core.gds doc/filter_core_layout.png
+
+# doc/datasheet_*.png, datasheet_table.rst and datasheet_model.rst from the runs that make signoff left in build/signoff
+DATASHEET_RUN ?= the signoff run in build/signoff
+datasheet:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/datasheet.py build/signoff/talus build/signoff/filter_core --run "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf build

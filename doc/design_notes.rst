@@ -80,6 +80,9 @@ Benches and measurement
 Transient time spent at the edges
    One 20-cycle channel transient at tt and 35 C took 150 s alone on one core: 42,731 time points, 2,117 a cycle, of which 1,211 were steps under 0.1 ns within the first 100 ns after the two clock edges and 200 were 20 ns steps set by the tran step in the quiet part. A run with ngspice's resource report gave 3.2 Newton iterations a point, 24 % of the points rejected, and 85 % of the time in device evaluation, so the cost follows the 164 PSP devices, which with their internal nodes make 1,332 unknowns. The step ceiling was raised to 100 ns and the truncation tolerance to trtol = 15, and the nine load devices became one nine-finger device: the same transient took about 95 s with 27,043 points, and its settled output moved by 1.5 µV at tt and 35 C and by 0.8 µV at slow_cold and 0 C. The trapezoidal method was twice as fast with 0.1 µV of change at tt and fast_hot, but stopped with a time step too small in Q1 at slow_cold and 0 C, and with xmu = 0.3 it ran but moved the output by 8 µV. A relative tolerance of 2e-4 or 3e-4 stopped likewise in Q1. chgtol = 1e-16 gave 12 % fewer points but only 3 % less time, and KLU 6 % less time, so neither was kept. trtol = 15 then stopped with a time step too small in Q1 in three runs (the supply bench at tt with smaller top-plate dummies, the clock bench at tt at 110 kHz, and the core bench with the dead start-up leg at slow_cold), and trtol = 10 ran all three to the end, so trtol = 10 is kept at about 10 % more time. Eight such transients side by side took about twice as long each as three or four. On the extracted filter core the transient takes 145 s alone and 167 s with four side by side.
 
+Extracted fingers as separate devices
+   Magic writes each finger of a multi-finger device as its own instance, so the extracted filter core held 128 MOS devices where its schematic has 41, the input pair alone as 64. A channel bench run then took 12.3 to 12.9 minutes at a corner against the 12-minute budget. scripts/merge_fingers.py writes fingers that share all four nets and every parameter once, with m set to their count, which the kit's model multiplies exactly, and leaves edge fingers with other areas and every parasitic capacitor as Magic wrote them: 128 fingers become 58 instances. The talus configuration signs off on that netlist through its extracted key, and netgen matches it to the schematic. One 20-cycle transient at tt and 35 C (`signoff sim signoff/talus.toml channel_point --corner tt --at temp=35`, two runs side by side) took 120 s against 171 s on Magic's netlist and read 56.228 mV against 56.229 mV (40.636 C against 40.643 C before trim). The filter-core configuration keeps Magic's own netlist for the loop bench.
+
 Supply and clock benches from a precharge at the corner's temperature
    The supply and clock benches precharge the filter at the expected output at the corner's own temperature and extrapolate after ten cycles. At the three corners the supply figure then moved by less than 0.001 C/V from the 20-cycle runs (0.2975, 0.4109 and 0.2187 C/V against 0.2972, 0.4108 and 0.2182 C/V).
 
