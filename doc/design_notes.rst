@@ -33,7 +33,7 @@ Branch ratio from a fallback operating point
 Reading follows the clock period
    With the clock changed and nothing else, the settled output at tt read 54.769 mV at 90 kHz, 54.698 mV at 100 kHz and 54.620 mV at 110 kHz, and the clock bench (20 cycles at each clock) gave shifts of 0.43 C at tt, 0.61 C at slow_cold and 0.35 C at fast_hot. Waveforms of the last cycles at tt show the core's loop still recovering at the end of every phase. C1 pulls VBE1 down by 45 mV at the start of P1 and lifts VBE2 by 33 mV at the start of P2. With 15 pF and 5 pF on the mirror's gate lines, the mirror current fell from 2.90 to 2.77 µA after the P1 edge and had come back only to 2.87 µA when P1 ended, and the gate-line capacitors returned their recovery current through R, so Q2 carried 36 nA (1.2 %) more than Q1 at the end of P1. Of the 78 µV that the output moved between 100 and 110 kHz, 68 µV was in VBE1 − VBE2 at the two sample instants, while OUT moved less than 3 µV over the last microsecond of P1. The OTA is settled, and the node that does not settle is the core's loop.
 
-   Three attempts on the row are recorded. With the gate-line decoupling removed, the loop recovers within 3 µs, the two branch currents agree within 0.3 nA at the end of each phase at tt, and the clock bench reads 0.016 C at tt, 0.085 C at slow_cold and 0.025 C at fast_hot, with the supply row at 0.138 C/V at tt. The decoupling also keeps the mirror's noise off the VBE nodes, though: the noise at 70 C rose to 0.093 to 0.096 C and bode_phase1 to 18.0 to 20.4 %, a miss of a binding row that was met, at slow_cold. With 3 pF and 1 pF on the gate lines, bode_phase1 read 8.3 % at slow_cold, and the 100 kHz clock run there stopped with a time step too small, so no shift was measured. With 5 pF on the NMOS gate line alone, bode_phase1 read 13 % and the reading moved by 0.51 C at slow_cold for 10 % of clock, because the capacitor slows the same loop. Every capacitor that filters the mirror's noise sits inside the loop that must recover within a phase, so the decoupling is kept and the clock row stands in signoff/pending. A diagnostic run at slow_cold without the decoupling and with an ideal current source in place of IBIAS (not a bench) gave a larger shift, so the IBIAS dips are not the cause of what is left there. A faster core loop or more branch current may meet both rows and was not tried.
+   Three attempts on the row are recorded. With the gate-line decoupling removed, the loop recovers within 3 µs, the two branch currents agree within 0.3 nA at the end of each phase at tt, and the clock bench reads 0.016 C at tt, 0.085 C at slow_cold and 0.025 C at fast_hot, with the supply row at 0.138 C/V at tt. The decoupling also keeps the mirror's noise off the VBE nodes, though: the noise at 70 C rose to 0.093 to 0.096 C and bode_phase1 to 18.0 to 20.4 %, a miss of a binding row that was met, at slow_cold. With 3 pF and 1 pF on the gate lines, bode_phase1 read 8.3 % at slow_cold, and the 100 kHz clock run there stopped with a time step too small, so no shift was measured. With 5 pF on the NMOS gate line alone, bode_phase1 read 13 % and the reading moved by 0.51 C at slow_cold for 10 % of clock, because the capacitor slows the same loop. Every capacitor that filters the mirror's noise sits inside the loop that must recover within a phase, so the decoupling is kept and the clock row stands in signoff/pending. A diagnostic run at slow_cold without the decoupling and with an ideal current source in place of IBIAS (not a bench) gave a larger shift, so the IBIAS dips are not the cause of what is left there. A fourth attempt doubled the branch current (R of 9.5 kΩ, 5.9 µA a branch at tt), doubled the widths of the NMOS pair, the mirror and its cascodes, kept IBIAS at 1.5 µA, and cut the gate-line capacitors to about 1.9 pF and 0.6 pF. The mirror pole and the poles of the VBE nodes then move up together, so the loop recovers within a phase while the VBE nodes' noise temperature stays near that of the decoupled core. The clock bench read 0.016 C at tt, 0.063 C at slow_cold and 0.008 C at fast_hot, the noise 0.0895, 0.0882 and 0.0911 C, bode_phase1 4.8, 6.9 and 2.6 %, the supply row 0.165, 0.204 and 0.140 C/V, idd 31.0 µA at tt, and the channel bench 0.202 C at tt and 0.198 C at slow_cold. At fast_hot the channel transient at 52.5 C stopped at 155 µs with a time step too small in Q1, so the error row had no value there, and the attempt was not kept. With the same current and 3.75 pF and 1.25 pF on the gate lines, the clock bench read 0.103 C at slow_cold.
 
 Filter core and OTA
 -------------------
@@ -82,6 +82,9 @@ Transient time spent at the edges
 
 Extracted fingers as separate devices
    Magic writes each finger of a multi-finger device as its own instance, so the extracted filter core held 128 MOS devices where its schematic has 41, the input pair alone as 64. A channel bench run then took 12.3 to 12.9 minutes at a corner against the 12-minute budget. scripts/merge_fingers.py writes fingers that share all four nets and every parameter once, with m set to their count, which the kit's model multiplies exactly, and leaves edge fingers with other areas and every parasitic capacitor as Magic wrote them: 128 fingers become 58 instances. The talus configuration signs off on that netlist through its extracted key, and netgen matches it to the schematic. One 20-cycle transient at tt and 35 C (`signoff sim signoff/talus.toml channel_point --corner tt --at temp=35`, two runs side by side) took 120 s against 171 s on Magic's netlist and read 56.228 mV against 56.229 mV (40.636 C against 40.643 C before trim). The filter-core configuration keeps Magic's own netlist for the loop bench.
+
+Branch ratio under the switched load of C1
+   Each cycle C1 carries C1·ΔVBE from VBE1 to VBE2, so at the sampling instants (the falls of P1E and P2E) the Q2 array carries 1.73 % (0 C) to 1.77 % (70 C) more current than Q1, against −9 ppm at the DC operating point. The sampled ΔVBE is 0.42 mV (0 C) to 0.54 mV (70 C) below the static one, 2.3 C to 3.0 C before trim (model bench at tt). A model fed with the static ratio misses by that much. The model bench reads the branch currents at the sampling instants from the channel runs, biases the npn fixture at those currents, and takes the switch charge from a channel run whose filter inputs are both on VBE1. It then read 0.024 C at tt (`signoff sim signoff/talus.toml model --corner tt`, 163 s).
 
 Supply and clock benches from a precharge at the corner's temperature
    The supply and clock benches precharge the filter at the expected output at the corner's own temperature and extrapolate after ten cycles. At the three corners the supply figure then moved by less than 0.001 C/V from the 20-cycle runs (0.2975, 0.4109 and 0.2187 C/V against 0.2972, 0.4108 and 0.2182 C/V).

@@ -16,6 +16,7 @@ Parasitic capacitors and every other line are copied unchanged.
     python3 scripts/merge_fingers.py build/extracted/filter_core.spice OUT.spice
 """
 import sys
+from pathlib import Path
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -62,6 +63,7 @@ def main():
     out, fingers, devices = merge(lines)
     header = (f"* written by scripts/merge_fingers.py from {sys.argv[1]}: "
               f"{fingers} MOS fingers as {devices} instances\n")
+    Path(sys.argv[2]).parent.mkdir(parents=True, exist_ok=True)
     with open(sys.argv[2], "w") as f:
         f.write(header + "\n".join(out) + "\n")
     print(f"{sys.argv[2]}: {fingers} MOS fingers as {devices} instances")
