@@ -33,13 +33,13 @@ The filter core is drawn (doc/filter_core_layout.png, 290,239 µm² with 119,771
 | phase_margin: OTA in the transfer phase, real load (extracted) | at least 60° | 92.8° | 93.6° | 92.2° | met |
 | phases: sequence violations (extracted load) | 0 | 0 | 0 | 0 | met |
 | clock: reading shift for ±10 % of clock, a row of the project's own (extracted) | at most 0.1 C | 0.43 C | 0.61 C | 0.35 C | missed, in signoff/pending |
-| model: model against transistors | at most 0.5 C | not built | not built | not built | in signoff/pending |
+| model: model against transistors before trim | at most 0.5 C | 0.024 C (`signoff sim ... model --corner tt`, not the CI run) | not run | not run | in signoff/pending |
 | error_stretch, error_mismatch_stretch (stretch, gate nothing) | at most 0.75 C | 0.197 C; 0.177 to 0.258 C | 0.191 C | 0.200 C | met |
 | noise_stretch (stretch, gates nothing) | at most 0.05 C | 0.0872 C | 0.0857 C | 0.0889 C | missed |
 
 Other figures of the same run: OUT − VCM reads 49.559 mV at 0 C and 62.975 mV at 70 C at tt, 8.3 C high before trim (the npn13G2 card's emission coefficient, below); the OTA has 85.3 dB of DC gain and a unity-gain frequency of 241 kHz in the transfer phase at tt; the phase generator's non-overlap gap is 21.3 ns at tt (18.0 ns at fast_hot, 25.9 ns at slow_cold), with the early phases leading by 7.4 ns. The planted faults (dead start-up leg, lost non-overlap, missing substrate ties) are caught, and the project's LU.b and wide-metal spacing scripts find no violation in the filter core. The corner crossings are in doc/crossings.rst.
 
-One budget of the second release is not met, and is written down in doc/design_review.rst with its figures: a channel bench run takes 12.3 to 12.9 minutes at a corner against 12, because the extracted filter core holds the input pair as 64 finger devices where the schematic has two. The whole `.ci/run` takes 21 minutes. The clock row is open with three recorded attempts (doc/design_notes.rst, "Reading follows the clock period").
+In the run of commit 1320081 a channel bench run took 12.3 to 12.9 minutes at a corner against 12, because the extracted filter core held the input pair as 64 finger devices. The talus benches now simulate that extraction with identical fingers merged (scripts/merge_fingers.py, `make extract`), which took one transient from 171 s to 120 s; no timed clean-clone run has confirmed the budget yet. The datasheet is doc/datasheet.rst. The whole `.ci/run` takes 21 minutes. The clock row is open with three recorded attempts (doc/design_notes.rst, "Reading follows the clock period").
 
 doc/channel_tt.png is drawn by `make plots` from the settle bench at tt of the CI run of commit eabbef1, on the first schematic: the non-overlapping phases at the sixth P1 after EN, the core's start and OUT settling from reset.
 
@@ -56,7 +56,7 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 | `make sim` | installs the Python packages, draws the filter core, and runs the channel at the typical corner at 0, 17.5, 35, 52.5 and 70 C side by side, one 20-cycle transient each, printing OUT and the nominal reading at each temperature |
 | `make test` | installs the Python packages, runs the unit tests, draws the filter core and runs the project's LU.b and wide-metal spacing scripts on it, then `signoff run` whole on signoff/filter_core.toml and signoff/talus.toml, then prints signoff/pending |
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk` by default), Python 3 with the klayout module (its other packages, gdstk among them, are listed in requirements.txt and installed by make), Magic and Netgen for signoff's extraction and LVS, and `signoff`, the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. signoff runs at most four benches side by side (`JOBS` in the Makefile), because more transients at once slow each other down on this machine's cores.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk` by default), Python 3 with the klayout module (its other packages, gdstk among them, are listed in requirements.txt and installed by make), Magic and Netgen for signoff's extraction and LVS, and `signoff`, the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. signoff runs at most six benches side by side (`JOBS` in the Makefile), because more transients at once slow each other down on this machine's cores.
 
 One bench at one corner while designing: `make bench BENCH=loop CORNER=slow_cold`. `make gds` writes build/gds/filter_core.gds, which is never committed, and every bench of signoff/talus.toml simulates the filter core extracted from it. The gm/ID tables in sizing/ are regenerated by `make tables`, `make plots` runs the settle bench at tt and draws doc/channel_tt.png from it (it installs matplotlib, which nothing else uses), and `make layout-plot` draws doc/filter_core_layout.png from the GDS.
 
