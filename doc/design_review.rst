@@ -150,6 +150,16 @@ The first schematic was run in CI on a clean clone, its netlists were read and i
      - minor
      - The crossing of the 0.1 C band is interpolated along the decay between the last sample outside it and the first inside it, which is exact for the filter's pole. The record ends 80 cycles after EN and the post fails unless the output then stays in the band for 20 cycles.
      - Row settle: 468.55 µs at tt on the schematic without wire loads and 475.24 µs on the extracted core. tests/test_settling.py checks the interpolation against an exact exponential.
+   * - 22
+     - Fault cost. Faults are planted after every other check on two cores each, so a short-emitter fault on a model bench of three long transients would cost two rounds of about 7 minutes a corner and take the whole run past 30 minutes.
+     - breaks CI
+     - The model bench runs two 20-cycle transients (0 and 70 C) side by side with short block runs beside them.
+     - Model bench at tt: 163 s (`signoff sim signoff/talus.toml model --corner tt`). Its time inside the fault on two cores and the whole timed .ci/run are not measured yet.
+   * - 23
+     - Model absorbs the fault. NF taken from the core as ΔVBE/(V_T·ln 8) would follow a missing emitter, and NF from a lone device would miss the emitter-resistance term (7/8)·I·RE, about 74 µV.
+     - breaks CI or the model row
+     - NF(T) and RE come from a fixture of one and eight kit npn13G2 at the core's branch currents, β and the branch ratio from branch totals, and the model refuses an effective NF outside 1.00 to 1.05.
+     - tests/test_model.py. Model bench at tt: 0.024 C. With tests/faults/short_emitter.patch applied by hand at tt, before the joined-input charge run was added: 22.7 C.
 
 Bench CPU time
 --------------
