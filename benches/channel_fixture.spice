@@ -8,7 +8,8 @@
 
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-vclk clk_src 0 pulse(0 {vdd} {period/2} 5n 5n {period/2 - 5n} {period})
+* the clock, each corner one number (scripts/clock_pwl.py)
+.include benches/clock_pwl.spice
 rclk clk_src clk 1k
 ven en_src 0 {vdd}
 ren en_src en 1k

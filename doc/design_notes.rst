@@ -86,6 +86,15 @@ Extracted fingers as separate devices
 Branch ratio under the switched load of C1
    Each cycle C1 carries C1·ΔVBE from VBE1 to VBE2, so at the sampling instants (the falls of P1E and P2E) the Q2 array carries 1.73 % (0 C) to 1.77 % (70 C) more current than Q1, against −9 ppm at the DC operating point. The sampled ΔVBE is 0.42 mV (0 C) to 0.54 mV (70 C) below the static one, 2.3 C to 3.0 C before trim (model bench at tt). A model fed with the static ratio misses by that much. The model bench reads the branch currents at the sampling instants from the channel runs, biases the npn fixture at those currents, and takes the switch charge from a channel run whose filter inputs are both on VBE1. It then read 0.024 C at tt (`signoff sim signoff/talus.toml model --corner tt`, 163 s).
 
+Channel transients stopping after a clock edge
+   In the CI run of commit d9ed1d4 the channel bench at fast_hot stopped at 52.5 C, 155 µs, with a time step too small in Q1, and the same bench outside CI stopped at the same point (`signoff sim signoff/talus.toml channel --corner fast_hot`, and channel_point at 52.5 C). With Newton's current tolerance raised to 10 pA (abstol = 1e-11) that run went through and moved the trimmed error by less than 0.001 C at tt and slow_cold, but the fast_hot bench then stopped at 70 C, 175 µs, and the model bench's 0 C transient at tt at 155 µs, so it was not kept. Every such stop came at the first step after a rising clock edge. Written with 17 digits, the last time point accepted before the stop at 155 µs was 1.5499999999999997e-04: the pulse source computes its corners from its delay and period each cycle. The channel decks now take the clock from benches/clock_pwl.spice, a piecewise-linear source with the same corners, each one number evaluated once from the period (scripts/clock_pwl.py, with a test that its corners are the pulse's at 90, 100 and 110 kHz). The 52.5 C run at fast_hot then ran to the end. The time-step control of ngspice at these edges was not traced in its source, so that the pulse's arithmetic is the cause is not shown; that no channel transient of the CI run stops is.
+
+Open emitter stopping the model bench
+   With the short-emitter fault planted, the model bench at slow_cold stopped in the CI run of commit d9ed1d4: the operating point of the 70 C channel run failed gmin and source stepping, and ngspice's transient fallback put VBE2 above VBE1 (0.632 against 0.589 V), which the bench refuses. The fault check counted an error, not a failed row. A plain operating point of the same deck converges, but at tt the plain operating point of the working channel failed at 35 C. The bench now runs its held operating points first (a few seconds) and starts each channel run's core from their voltages at the same temperature through .nodeset. The faulted bench then read model_error_c = 22.9 C at slow_cold, and the working one 0.0237 C at tt against 0.0238 C before (`signoff sim signoff/talus.toml model`, one corner each).
+
+Model bench on two cores
+   The fault check reruns the model bench at each corner on two cores. With loaded runs at 17.5, 35 and 52.5 C and joined runs at all five temperatures it used 7.2 CPU-minutes at tt and took 3 min 42 s on two cores, against 4 minutes. Those runs gave, at tt, branch ratios within 3.5 ppm of the straight line between 0 and 70 C (12 ppm at slow_cold, the faulted run), branch currents within 0.05 % of it, and switch charges within 0.0057 fC (0.3 µV at OUT). The bench now takes the loaded core and the joined output at 0 and 70 C only, from the two reference transients and two joined runs, and takes the three temperatures between on the straight line. model_error_c compares the readings at 0 and 70 C, where nothing is interpolated. It then used 5.0 to 5.4 CPU-minutes a corner.
+
 Supply and clock benches from a precharge at the corner's temperature
    The supply and clock benches precharge the filter at the expected output at the corner's own temperature and extrapolate after ten cycles. At the three corners the supply figure then moved by less than 0.001 C/V from the 20-cycle runs (0.2975, 0.4109 and 0.2187 C/V against 0.2972, 0.4108 and 0.2182 C/V).
 

@@ -16,8 +16,8 @@ REFERENCE_TEMPS_C = (conversion.TRIM_LOW_C, conversion.TRIM_HIGH_C)
 NOISE_TEMP_C = 70.0
 ZERO_CELSIUS = conversion.ZERO_CELSIUS
 
-# ngspice processes of the bench at one time: the two 20-cycle transients side by side and the block
-# runs beside them keep a corner near 2.5 minutes, where one after another they take about 7
+# ngspice processes of the bench at one time: the two 20-cycle transients side by side, and the joined
+# runs and the noise runs beside them
 LANES = 3
 
 # channel transients as benches/channel_point.sp runs them
@@ -28,7 +28,6 @@ REFERENCE_STOP_S = 205e-6
 # the loaded core settles to 0.1 uV at its sampling instants, and the extrapolated output likewise,
 # within five cycles of the precharge, so the block figures come from cycle six
 LOADED_CYCLES = 6
-LOADED_STOP_S = (LOADED_CYCLES + 0.6) * PERIOD_S
 
 # the joined channel starts within a few tens of microvolts of its final output
 CHARGE_CYCLES = 4
@@ -44,6 +43,12 @@ MIRROR_LIMIT = 1e-3
 FIXTURE_STEPS = (1.0, EMITTER_RATIO ** -0.5, 1.0 / EMITTER_RATIO)
 # the series resistance is read from about 30 uV of curvature, below the default tolerances
 FIXTURE_OPTIONS = "option reltol=1e-7 vntol=1e-12 abstol=1e-18"
+
+# the nets of the core's ports other than the supplies and EN, the same in the op bench and inside the
+# channel instance of the channel fixture
+CORE_PORTS = ("vbe1", "vbe2", "ibias")
+CHANNEL_PATH = "xdut."
+CORE_END = "end_core_nodes"
 
 Q1 = "@q.{path}xq1.qnpn13g2[{quantity}]"
 Q2 = "@q.{path}xq2{unit}.qnpn13g2[{quantity}]"
@@ -95,11 +100,46 @@ def channel_body():
     """The fixture of the channel benches, with the signoff cells in place of its own includes."""
     lines = (ROOT / "benches" / "channel_fixture.spice").read_text().splitlines()
     includes = {line.split()[1] for line in lines if line.strip().lower().startswith(".include")}
-    expected = {"circuits/talus_channel.spice", "circuits/output_load.spice", "circuits/next_stage.spice"}
+    expected = {"circuits/talus_channel.spice", "circuits/output_load.spice", "circuits/next_stage.spice",
+                "benches/clock_pwl.spice"}
     if includes != expected:
         raise RuntimeError(f"benches/channel_fixture.spice includes {sorted(includes)}, not {sorted(expected)}")
     kept = [line for line in lines if not line.strip().lower().startswith(".include")]
-    return f".include {ROOT / 'circuits' / 'talus_channel.spice'}\n" + "\n".join(kept) + "\n"
+    # the loads come with the runner's includes; the channel and the clock keep their own
+    head = "".join(f".include {ROOT / name}\n" for name in ("circuits/talus_channel.spice", "benches/clock_pwl.spice"))
+    return head + "\n".join(kept) + "\n"
+
+
+def core_voltages(log, marker):
+    """The core's node voltages from the `print all` that follows `echo marker` in the op bench's log."""
+    lines = log.splitlines()
+    try:
+        start = lines.index(marker)
+    except ValueError:
+        raise RuntimeError(f"no node voltages after {marker}") from None
+    nodes = {}
+    for line in lines[start + 1:]:
+        if line.strip() == CORE_END:
+            break
+        key, sep, rest = line.partition("=")
+        key = key.strip().lower()
+        if sep and "#" not in key and (key.startswith("xcore.") or key in CORE_PORTS):
+            nodes[key] = float(rest.split()[0])
+    else:
+        raise RuntimeError(f"the node voltages after {marker} have no end")
+    missing = [port for port in CORE_PORTS if port not in nodes]
+    if missing:
+        raise RuntimeError(f"no voltage after {marker} for {missing}")
+    return nodes
+
+
+def nodeset(voltages):
+    """A .nodeset line that starts the channel's core from the held operating point's core voltages.
+
+    With the filter held at its precharge by .ic, the channel deck's operating point can fail (with one Q2
+    emitter left open, at slow_cold and 70 C), and ngspice then falls back to a transient one that starts
+    the core from a wrong state. The voltages are only the starting guess of Newton's method."""
+    return ".nodeset " + " ".join(f"v({CHANNEL_PATH}{node})={volts:.10g}" for node, volts in sorted(voltages.items()))
 
 
 def channel_run(runner, name, stop_s):
@@ -117,7 +157,7 @@ def channel_run(runner, name, stop_s):
         f"let ie2 = -({q2_sum(path, 'ie')})",
         f"wrdata {name}_core v(out) v(vcm) v(xdut.p1e) v(xdut.p2e) v(xdut.vbe1) v(xdut.vbe2) ie1 ie2",
     ]
-    runner.run(name, channel_body(), "\n".join(control))
+    runner.run(name, channel_body() + runner.nodeset + "\n", "\n".join(control))
     return runner.folder / f"{name}_out", runner.folder / f"{name}_core"
 
 
@@ -163,9 +203,25 @@ def reference(runner):
     return {"settled_v": settled, "residue_v": residue, "loaded": read_channel(core_path)}
 
 
-def loaded(runner):
-    _, core_path = channel_run(runner, f"loaded_{label(runner.temp_c)}", LOADED_STOP_S)
-    return read_channel(core_path)
+def loaded_at_temps(measured):
+    """Branch currents of the loaded core at each of TEMPS_C, from the transients at the temperatures they ran.
+
+    Between those temperatures the Q1 current and the branch ratio are taken as linear in temperature: with
+    loaded runs at all five temperatures the ratio stayed within 3.5 ppm of that line at tt and 12 ppm at
+    slow_cold (0.3 µV of ΔVBE), and the current within 0.05 %. The core's voltages are kept where measured."""
+    temps = sorted(measured)
+    if len(temps) < 2 or temps[0] > min(TEMPS_C) or temps[-1] < max(TEMPS_C):
+        raise ValueError(f"loaded runs at {temps} C do not span {min(TEMPS_C)} to {max(TEMPS_C)} C")
+    currents = [measured[t]["ie1_a"] for t in temps]
+    ratios = [measured[t]["ie2_a"] / measured[t]["ie1_a"] for t in temps]
+    cores = []
+    for temp_c in TEMPS_C:
+        if temp_c in measured:
+            cores.append(dict(measured[temp_c]))
+            continue
+        current = float(np.interp(temp_c, temps, currents))
+        cores.append({"ie1_a": current, "ie2_a": current * float(np.interp(temp_c, temps, ratios))})
+    return cores
 
 
 # switch charge
@@ -201,7 +257,7 @@ def charge_run(runner):
         f"tran 100n {CHARGE_STOP_S * 1e6:g}u 0 100n",
         f"wrdata {name} v(out) v(vcm) v(xdut.p1e)",
     ]
-    runner.run(name, body, "\n".join(control))
+    runner.run(name, body + runner.nodeset + "\n", "\n".join(control))
     time, (out, vcm, p1e) = wrdata.read(runner.folder / name, 3)
     _, samples = settling.p1_samples(time, out - vcm, p1e, float(np.max(p1e)))
     if samples.size < CHARGE_CYCLES:
@@ -238,7 +294,8 @@ def operating_points(runner):
         }
         stepped = {f"vg_step_{tag}": "v(vg) - v(vcm)", f"out_step_{tag}": "v(out) - v(vcm)"}
         # tf is the kit's only temper expression and no operating point sees it, so option temp serves here
-        lines += [f"option temp={temp_c:g}", "alter vstep dc = 0", "op"]
+        lines += [f"option temp={temp_c:g}", "alter vstep dc = 0", "op", f"echo core_nodes_{tag}", "print all",
+                  f"echo {CORE_END}"]
         lines += [f"let {key} = {expr}\nprint {key}" for key, expr in exprs.items()]
         lines += [f"alter vstep dc = {OUTPUT_STEP_V}", "op"]
         lines += [f"let {key} = {expr}\nprint {key}" for key, expr in stepped.items()]
@@ -256,7 +313,8 @@ def operating_points(runner):
             raise RuntimeError(f"the core's branches differ by {point['mirror']:.2%} at {temp_c:g} C")
         point["a0"] = ota_gain(point["out"], point["vg"], point["out_step"], point["vg_step"])
         points.append(point)
-    return points
+    voltages = {temp_c: core_voltages(log, f"core_nodes_{label(temp_c)}") for temp_c in TEMPS_C}
+    return points, voltages
 
 
 def ota_gain(out, vg, out_step, vg_step):
@@ -361,7 +419,6 @@ def noise_figures(runner, model):
 def model_figures(corner, points, channel, joined, units, noise, capacitances):
     """The model's inputs in the form of the model interface, lists over TEMPS_C."""
     c1, c2 = capacitances["c1_f"], capacitances["c2_f"]
-    gain = 1.0 + c1 / c2
     figures = {
         "corner": corner,
         "temps_c": list(TEMPS_C),
@@ -375,18 +432,32 @@ def model_figures(corner, points, channel, joined, units, noise, capacitances):
         **capacitances,
         "a0": [point["a0"] for point in points],
         "vos_v": [point["vg"] for point in points],
-        "charge_c": [],
+        "charge_c": charge_at_temps(joined, points, c1, c2),
         "noise": noise,
         # the same currents at the DC operating point, without the switched load of C1
         "branch_current_op_a": [point["ie1"] for point in points],
         "branch_ratio_op": [point["ie2"] / point["ie1"] for point in points],
     }
-    for output, point in zip(joined, points):
-        # V(OUT) - V(VCM) = (1 + C1/C2)·(Vos - V(OUT)/A0) + q/C2 with no ΔVBE on C1
-        residual = output - gain * (point["vg"] - output / point["a0"])
-        figures["charge_c"].append(c2 * residual)
     check_finite(figures)
     return figures
+
+
+def charge_at_temps(joined, points, c1, c2):
+    """Switch charge on C2 at each of TEMPS_C, from the joined runs at the temperatures that they ran.
+
+    Between those temperatures the charge is taken as linear in temperature: with joined runs at all five
+    temperatures (tt) it stayed within 0.0057 fC of that line, 0.3 µV at OUT."""
+    gain = 1.0 + c1 / c2
+    measured = {}
+    for temp_c, output in sorted(joined.items()):
+        point = points[list(TEMPS_C).index(temp_c)]
+        # V(OUT) - V(VCM) = (1 + C1/C2)·(Vos - V(OUT)/A0) + q/C2 with no ΔVBE on C1
+        residual = output - gain * (point["vg"] - output / point["a0"])
+        measured[temp_c] = c2 * residual
+    temps = sorted(measured)
+    if len(temps) < 2 or temps[0] > min(TEMPS_C) or temps[-1] < max(TEMPS_C):
+        raise ValueError(f"joined runs at {temps} C do not span {min(TEMPS_C)} to {max(TEMPS_C)} C")
+    return [float(np.interp(temp_c, temps, [measured[t] for t in temps])) for temp_c in TEMPS_C]
 
 
 def check_finite(value, where="figures"):
@@ -439,14 +510,19 @@ def main():
     except (OSError, ValueError) as error:
         fail(str(error))
 
+    # the held operating points come first (a few seconds): the channel runs start their cores from them
+    try:
+        points, voltages = operating_points(base)
+    except (RuntimeError, ValueError, OSError) as error:
+        fail(f"op: {error}")
+    for temp_c, runner in runners.items():
+        runner.nodeset = nodeset(voltages[temp_c])
+
     # longest first, so the short runs fill the lanes at the end
     with ThreadPoolExecutor(max_workers=LANES) as pool:
         jobs = {f"reference_{label(temp_c)}": pool.submit(reference, runners[temp_c]) for temp_c in REFERENCE_TEMPS_C}
-        jobs |= {f"loaded_{label(temp_c)}": pool.submit(loaded, runners[temp_c])
-                 for temp_c in TEMPS_C if temp_c not in REFERENCE_TEMPS_C}
-        jobs |= {f"joined_{label(temp_c)}": pool.submit(charge_run, runners[temp_c]) for temp_c in TEMPS_C}
+        jobs |= {f"joined_{label(temp_c)}": pool.submit(charge_run, runners[temp_c]) for temp_c in REFERENCE_TEMPS_C}
         jobs["noise"] = pool.submit(noise_figures, noise_runner, model)
-        jobs["op"] = pool.submit(operating_points, base)
         results, errors = {}, []
         for name, job in jobs.items():
             try:
@@ -457,13 +533,12 @@ def main():
     if errors:
         fail("; ".join(errors))
 
-    # at 0 and 70 C a loaded run would repeat the first cycles of the reference transient, so those are read
-    channel = [results[f"reference_{label(temp_c)}"]["loaded"] if temp_c in REFERENCE_TEMPS_C
-               else results[f"loaded_{label(temp_c)}"] for temp_c in TEMPS_C]
-    points = results["op"]
+    # the loaded core is read from the first cycles of the two reference transients
     try:
+        channel = loaded_at_temps({temp_c: results[f"reference_{label(temp_c)}"]["loaded"]
+                                   for temp_c in REFERENCE_TEMPS_C})
         units = fixture(base, [core["ie1_a"] for core in channel], [core["ie2_a"] for core in channel])
-        joined = [results[f"joined_{label(temp_c)}"] for temp_c in TEMPS_C]
+        joined = {temp_c: results[f"joined_{label(temp_c)}"] for temp_c in REFERENCE_TEMPS_C}
         figures = model_figures(corner, points, channel, joined, units, *results["noise"])
     except (RuntimeError, ValueError) as error:
         fail(str(error))
@@ -478,7 +553,9 @@ def main():
     except (KeyError, ValueError, TypeError) as failure:
         fail(f"model: {failure!r}")
 
-    print("block figures at the sampling instants of the loaded core and at the operating point")
+    measured = " and ".join(f"{t:g}" for t in REFERENCE_TEMPS_C)
+    print("block figures at the sampling instants of the loaded core and at the operating point; branch"
+          f" currents and switch charge from channel runs at {measured} C, linear in temperature between them")
     for index, temp_c in enumerate(TEMPS_C):
         tag = f"{label(temp_c)}c"
         emit(f"nf_{tag}", figures["nf"][index])
@@ -491,9 +568,11 @@ def main():
         emit(f"beta_q2_{tag}", figures["beta_q2"][index])
         emit(f"a0_{tag}_db", 20 * math.log10(figures["a0"][index]))
         emit(f"vos_{tag}_uv", figures["vos_v"][index] * 1e6)
-        emit(f"joined_out_{tag}_uv", joined[index] * 1e6)
+        if temp_c in joined:
+            emit(f"joined_out_{tag}_uv", joined[temp_c] * 1e6)
         emit(f"charge_{tag}_fc", figures["charge_c"][index] * 1e15)
-        emit(f"core_dvbe_{tag}_mv", (channel[index]["vbe1_v"] - channel[index]["vbe2_v"]) * 1e3)
+        if "vbe1_v" in channel[index]:
+            emit(f"core_dvbe_{tag}_mv", (channel[index]["vbe1_v"] - channel[index]["vbe2_v"]) * 1e3)
         emit(f"core_dvbe_op_{tag}_mv", points[index]["dvbe"] * 1e3)
         emit(f"fixture_dvbe_{tag}_mv", units[index]["dvbe_v"] * 1e3)
     emit("c1_over_c2", figures["c1_f"] / figures["c2_f"])

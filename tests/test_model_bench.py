@@ -24,7 +24,8 @@ def test_header_without_exactly_one_temperature_fails(header):
 def test_channel_fixture_loses_its_own_includes():
     body = model_bench.channel_body()
     includes = [line for line in body.splitlines() if line.startswith(".include")]
-    assert includes == [f".include {model_bench.ROOT / 'circuits' / 'talus_channel.spice'}"]
+    assert includes == [f".include {model_bench.ROOT / 'circuits' / 'talus_channel.spice'}",
+                        f".include {model_bench.ROOT / 'benches' / 'clock_pwl.spice'}"]
     assert "xdut vdd 0 en clk vcm out talus_channel" in body
 
 
@@ -156,3 +157,75 @@ def test_figures_must_be_finite_numbers_or_names():
         model_bench.check_finite({"nf": [1.01, {1.02}]})
     # a capacitor without a series resistor is written as null
     model_bench.check_finite({"capacitors": [["vg", "0", 1e-15, None]]})
+
+
+OP_LOG = """core_nodes_70
+vbe1 = 6.4460287429e-01
+vbe2 = 5.8517946835e-01
+ibias = 7.3653862657e-01
+xcore.a = 1.5273067815e+00
+xcore.xm1.nsg13_hv_nmos#bi = 6.4e-11
+vsup#branch = -3.1e-05
+out = 8.0e-01
+end_core_nodes
+core_nodes_0
+vbe1 = 0.7
+end_core_nodes
+"""
+
+
+def test_core_voltages_keep_the_core_nodes_of_their_own_temperature():
+    nodes = model_bench.core_voltages(OP_LOG, "core_nodes_70")
+    assert nodes == {"vbe1": 6.4460287429e-01, "vbe2": 5.8517946835e-01, "ibias": 7.3653862657e-01,
+                     "xcore.a": 1.5273067815e+00}
+    line = model_bench.nodeset(nodes)
+    assert line.startswith(".nodeset ")
+    assert "v(xdut.vbe1)=0.6446028743" in line
+    assert "v(xdut.xcore.a)=1.527306782" in line
+
+
+@pytest.mark.parametrize("log, marker", [
+    (OP_LOG, "core_nodes_35"),                                 # no section
+    (OP_LOG, "core_nodes_0"),                                  # a port missing
+    (OP_LOG.replace("end_core_nodes\ncore_nodes_0", "core_nodes_0").rsplit("end_core_nodes", 1)[0],
+     "core_nodes_70"),                                         # no end marker
+])
+def test_core_voltages_fail_on_a_short_section(log, marker):
+    with pytest.raises(RuntimeError):
+        model_bench.core_voltages(log, marker)
+
+
+def test_charge_is_linear_between_the_joined_runs():
+    c1, c2 = 4e-12, 2e-12
+    points = [{"vg": 4e-6, "a0": 1e5} for _ in conversion.TEMPS_C]
+    gain = 1 + c1 / c2
+
+    def output(charge):
+        # the relation that charge_at_temps inverts, solved for V(OUT) - V(VCM)
+        return (gain * 4e-6 + charge / c2) / (1 + gain / 1e5)
+
+    joined = {0.0: output(0.30e-15), 70.0: output(0.37e-15)}
+    charges = model_bench.charge_at_temps(joined, points, c1, c2)
+    expected = [0.30e-15 + 0.001e-15 * temp for temp in conversion.TEMPS_C]
+    assert charges == pytest.approx(expected, rel=1e-9)
+
+
+def test_charge_needs_runs_that_span_the_range():
+    points = [{"vg": 4e-6, "a0": 1e5} for _ in conversion.TEMPS_C]
+    with pytest.raises(ValueError, match="span"):
+        model_bench.charge_at_temps({0.0: 1e-5, 35.0: 1e-5}, points, 4e-12, 2e-12)
+
+
+def test_loaded_core_is_linear_between_the_transients():
+    measured = {0.0: {"ie1_a": 2.6e-6, "ie2_a": 2.6e-6 * 1.0170, "vbe1_v": 0.7, "vbe2_v": 0.65},
+                70.0: {"ie1_a": 3.3e-6, "ie2_a": 3.3e-6 * 1.0177, "vbe1_v": 0.6, "vbe2_v": 0.54}}
+    cores = model_bench.loaded_at_temps(measured)
+    assert cores[0] == measured[0.0] and cores[-1] == measured[70.0]
+    assert cores[2]["ie1_a"] == pytest.approx(2.95e-6)
+    assert cores[2]["ie2_a"] / cores[2]["ie1_a"] == pytest.approx(1.01735)
+    assert "vbe1_v" not in cores[2]
+
+
+def test_loaded_core_needs_transients_that_span_the_range():
+    with pytest.raises(ValueError, match="span"):
+        model_bench.loaded_at_temps({0.0: {"ie1_a": 1e-6, "ie2_a": 1e-6}})

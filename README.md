@@ -79,9 +79,9 @@ The reading is T = (V(OUT) − V(VCM))/((k/q)·ln 8) − 273.15 C. It reads seve
 |---|---|
 | circuits/ | one subcircuit a file: ptat_core, ota, sc_network, filter_core, phase_gen, output_load, the top level talus_channel, and next_stage, the following stage's sampler that every bench puts on OUT |
 | layout/ | filter_core.py, the gdstk script that draws the filter core from the kit's PCells |
-| benches/ | the ngspice decks of the benches, and channel_fixture.spice, the channel with its sources that the channel and channel_point decks share |
-| talus/ | measurement code: reading and trim, P1 sampling and extrapolation, start-up, loop gain by double injection, the Bode inspection and the noise bench |
-| scripts/ | the LU.b and wide-metal spacing scripts, and the plot scripts |
+| benches/ | the ngspice decks of the benches; channel_fixture.spice, the channel with its sources that the channel, channel_point and clock decks and the model bench share; and clock_pwl.spice, its clock, written by scripts/clock_pwl.py |
+| talus/ | measurement code: reading and trim, P1 sampling and extrapolation, start-up, loop gain by double injection, the Bode inspection, the noise bench, the model of error and noise (model.py) and the model bench that compares it with the transistors |
+| scripts/ | the LU.b and wide-metal spacing scripts, the plot and datasheet scripts, merge_fingers.py (identical extracted fingers written once with m) and clock_pwl.py (the channel decks' clock) |
 | sizing/ | the gm/ID sweep and the tables it writes |
 | signoff/ | the two configurations, their locked limits and the pending list |
 | doc/ | design review, design notes, the crossings table and plots |
