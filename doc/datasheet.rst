@@ -118,7 +118,7 @@ Electrical characteristics
 
 .. include:: datasheet_table.rst
 
-The clock row is a row of the project's own, with no row of the specification behind it. The reading moves with the clock period because the PTAT core's loop is still recovering from the charge that C1 takes at each phase edge when the phase ends. Every decoupling that would let the loop recover within a phase also lets the mirror's noise onto the VBE nodes and costs the noise rows, so the row stands open in signoff/pending with three recorded attempts (design notes, "Reading follows the clock period"). The two-point trim takes out any constant shift, so the reading stays within the trimmed error as long as the clock in use is the clock at trim.
+The clock row is a row of the project's own, with no row of the specification behind it. The reading moves with the clock period because the PTAT core's loop is still recovering from the charge that C1 takes at each phase edge when the phase ends. Every decoupling that would let the loop recover within a phase also lets the mirror's noise onto the VBE nodes and costs the noise rows, so the row stands open in signoff/pending with four recorded attempts (design notes, "Reading follows the clock period"). The two-point trim takes out any constant shift, so the reading stays within the trimmed error as long as the clock in use is the clock at trim.
 
 Output noise
 ------------

@@ -1,9 +1,9 @@
 .. This file is written by scripts/datasheet.py from build/signoff/talus and build/signoff/filter_core; make datasheet writes it again.
 
-.. |run| replace:: the clean-clone CI run of commit 1320081
-.. |core_run| replace:: the clean-clone CI run of commit 1320081
+.. |run| replace:: the clean-clone CI run of commit 9f3247f
+.. |core_run| replace:: the clean-clone CI run of commit 9f3247f
 
-The figures below come from the clean-clone CI run of commit 1320081, as `signoff run` printed them into build/signoff/talus/spec (table.md and values.csv). That run ended SIGNOFF OPEN. Its decks hold filter_core as Magic's extraction of the drawn layout, and phase_gen and ptat_core as schematics. The status column is copied from signoff's table, which reads "on the schematic" for this configuration although its filter core is the extracted one. Min and Max are taken over the three corners, and Typ is the typical corner, or the mean of the samples at tt for the mismatch rows. The noise rows are Bode estimates checked against .noise with the switches held, since ngspice has no periodic noise analysis.
+The figures below come from the clean-clone CI run of commit 9f3247f, as `signoff run` printed them into build/signoff/talus/spec (table.md and values.csv). That run ended SIGNOFF FAIL on clock (0.605577 C (at most 0.1) at slow_cold; 3 values from 0.34839 to 0.60558, 3 outside) and pending/model (nothing fails under the pending row talus:spec:model: remove the row). Its decks hold filter_core as Magic's extraction of the drawn layout with identical parallel fingers written once (scripts/merge_fingers.py), and phase_gen and ptat_core as schematics. The status column is copied from signoff's table, which reads "on the schematic" for this configuration although its filter core is the extracted one. Min and Max are taken over the three corners, and Typ is the typical corner, or the mean of the samples at tt for the mismatch rows. The noise rows are Bode estimates checked against .noise with the switches held, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -47,52 +47,52 @@ The channel bench sets its own five temperatures at every corner, and the noise 
      - Status
    * - Error after two-point trim, 0 to 70 C, typical corner
      - at most 1.5
-     - 0.19655
+     - 0.19686
      - not run (tt only)
      - not run (tt only)
-     - 0.19655
-     - 0.19655
-     - 0.19655
+     - 0.19686
+     - 0.19686
+     - 0.19686
      - C
      - met on the schematic
    * - Error after two-point trim, 0 to 70 C, every corner
      - at most 1.5
-     - 0.19655
-     - 0.19096
-     - 0.19955
-     - 0.19096
-     - 0.19655
-     - 0.19955
+     - 0.19686
+     - 0.19097
+     - 0.19967
+     - 0.19097
+     - 0.19686
+     - 0.19967
      - C
      - met on the schematic
    * - Error after two-point trim, 0 to 70 C, every mismatch sample
      - at most 1.5
-     - 0.17668 to 0.25813 (30 samples)
+     - 0.16366 to 0.23479 (30 samples)
      - not run (tt only)
      - not run (tt only)
-     - 0.17668
-     - 0.20326 (mean)
-     - 0.25813
+     - 0.16366
+     - 0.19738 (mean)
+     - 0.23479
      - C
      - met on the schematic
    * - Error after two-point trim, stretch
      - at most 0.75
-     - 0.19655
-     - 0.19096
-     - 0.19955
-     - 0.19096
-     - 0.19655
-     - 0.19955
+     - 0.19686
+     - 0.19097
+     - 0.19967
+     - 0.19097
+     - 0.19686
+     - 0.19967
      - C
      - met on the schematic (stretch)
    * - Error after two-point trim over mismatch, stretch
      - at most 0.75
-     - 0.17668 to 0.25813 (30 samples)
+     - 0.16366 to 0.23479 (30 samples)
      - not run (tt only)
      - not run (tt only)
-     - 0.17668
-     - 0.20326 (mean)
-     - 0.25813
+     - 0.16366
+     - 0.19738 (mean)
+     - 0.23479
      - C
      - met on the schematic (stretch)
    * - Output noise at 70 C, Bode estimate
@@ -137,11 +137,11 @@ The channel bench sets its own five temperatures at every corner, and the noise 
      - met on the schematic
    * - Supply sensitivity, 2.7 to 3.6 V
      - at most 0.5
-     - 0.29764
+     - 0.29776
      - 0.41165
-     - 0.21854
-     - 0.21854
-     - 0.29764
+     - 0.2187
+     - 0.2187
+     - 0.29776
      - 0.41165
      - C/V
      - met on the schematic
@@ -157,22 +157,22 @@ The channel bench sets its own five temperatures at every corner, and the noise 
      - met on the schematic
    * - PTAT core start-up from enable
      - at most 1000
-     - 15.254
-     - 16.342
-     - 17.105
-     - 15.254
-     - 15.254
-     - 17.105
+     - 15.255
+     - 16.343
+     - 17.106
+     - 15.255
+     - 15.255
+     - 17.106
      - µs
      - met on the schematic
    * - Output within 0.1 C of its final value after enable, 100 kHz clock
      - at most 1000
-     - 475.06
-     - 471.22
-     - 480.44
-     - 471.22
-     - 475.06
-     - 480.44
+     - 473.01
+     - 471.16
+     - 474.54
+     - 471.16
+     - 473.01
+     - 474.54
      - µs
      - met on the schematic
    * - OTA phase margin in the transfer phase with its real load
@@ -187,14 +187,14 @@ The channel bench sets its own five temperatures at every corner, and the noise 
      - met on the schematic
    * - Model against transistors on output temperature
      - at most 0.5
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.023769
+     - 0.14279
+     - 0.016361
+     - 0.016361
+     - 0.023769
+     - 0.14279
      - C
-     - not measured
+     - met on the schematic
    * - Phase generator sequence check: overlaps, early-phase order, reset and first phase
      - at most 0
      - 0
@@ -207,22 +207,21 @@ The channel bench sets its own five temperatures at every corner, and the noise 
      - met on the schematic
    * - Reading shift for +-10 % of clock, 90 and 110 kHz against 100 kHz
      - at most 0.1
-     - 0.43221
-     - 0.60616
-     - 0.34861
-     - 0.34861
-     - 0.43221
-     - 0.60616
+     - 0.4318
+     - 0.60558
+     - 0.34839
+     - 0.34839
+     - 0.4318
+     - 0.60558
      - C
      - missed on the schematic
 
-These rows were not met in the clean-clone CI run of commit 1320081:
+These rows were not met in the clean-clone CI run of commit 9f3247f:
 
 - Output noise at 70 C, Bode estimate, stretch: 0.087173 C at tt temp=70, 0.08575 C at slow_cold temp=70, 0.088863 C at fast_hot temp=70, against at most 0.05 C (missed on the schematic (stretch)). It is a stretch row and gates nothing.
-- Model against transistors on output temperature: no value (not measured). It is listed in signoff/pending.
-- Reading shift for +-10 % of clock, 90 and 110 kHz against 100 kHz: 0.43221 C at tt, 0.60616 C at slow_cold, 0.34861 C at fast_hot, against at most 0.1 C (missed on the schematic). It is listed in signoff/pending.
+- Reading shift for +-10 % of clock, 90 and 110 kHz against 100 kHz: 0.4318 C at tt, 0.60558 C at slow_cold, 0.34839 C at fast_hot, against at most 0.1 C (missed on the schematic). It is listed in signoff/pending.
 
-The filter core's own configuration was run in the clean-clone CI run of commit 1320081 (build/signoff/filter_core), which ended SIGNOFF PASS. Its decks hold filter_core as Magic's extraction of the drawn layout.
+The filter core's own configuration was run in the clean-clone CI run of commit 9f3247f (build/signoff/filter_core), which ended SIGNOFF PASS. Its decks hold filter_core as Magic's extraction of the drawn layout.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +248,7 @@ The filter core's own configuration was run in the clean-clone CI run of commit 
      - deg
      - met
 
-Every row of this configuration was met in the clean-clone CI run of commit 1320081.
+Every row of this configuration was met in the clean-clone CI run of commit 9f3247f.
 
 Further figures printed by the benches of the same runs follow. They have no row of their own. The clock bench reads the settled output at 90, 100 and 110 kHz from a precharge at the corner's temperature and supply, and the loop figures come from the filter core's configuration.
 
@@ -267,66 +266,66 @@ Further figures printed by the benches of the same runs follow. They have no row
      - Unit
      - Bench
    * - OUT − VCM at 0 C
-     - 49.559
-     - 49.397
-     - 49.661
-     - 49.397
-     - 49.559
-     - 49.661
+     - 49.557
+     - 49.395
+     - 49.66
+     - 49.395
+     - 49.557
+     - 49.66
      - mV
      - channel
    * - OUT − VCM at 70 C
-     - 62.975
-     - 62.78
-     - 63.105
-     - 62.78
-     - 62.975
-     - 63.105
+     - 62.974
+     - 62.779
+     - 63.103
+     - 62.779
+     - 62.974
+     - 63.103
      - mV
      - channel
    * - Error before trim, 0 to 70 C, largest
-     - 8.2891
-     - 7.1988
-     - 9.0114
-     - 7.1988
-     - 8.2891
-     - 9.0114
+     - 8.2822
+     - 7.1926
+     - 9.0041
+     - 7.1926
+     - 8.2822
+     - 9.0041
      - C
      - channel
    * - Nominal reading before trim at 100 kHz, corner temperature
-     - 32.097
-     - 2.5122
-     - 79.012
-     - 2.5122
-     - 32.097
-     - 79.012
+     - 32.09
+     - 2.506
+     - 79.004
+     - 2.506
+     - 32.09
+     - 79.004
      - C
      - clock
    * - Reading shift, 90 kHz against 100 kHz
-     - 0.3987
-     - 0.54037
-     - 0.3321
-     - 0.3321
-     - 0.3987
-     - 0.54037
+     - 0.3979
+     - 0.53968
+     - 0.3303
+     - 0.3303
+     - 0.3979
+     - 0.53968
      - C
      - clock
    * - Reading shift, 110 kHz against 100 kHz
-     - −0.4322
-     - −0.60616
-     - −0.3486
-     - −0.60616
-     - −0.4322
-     - −0.3486
+     - −0.4318
+     - −0.60558
+     - −0.3484
+     - −0.60558
+     - −0.4318
+     - −0.3484
      - C
      - clock
    * - Reading shift, 3.6 V against 2.7 V
-     - 0.26788
-     - 0.37049
-     - 0.19668
-     - 0.19668
-     - 0.26788
-     - 0.37049
+     - 0.26798
+     - 0.37048
+     - 0.19683
+     - 0.19683
+     - 0.26798
+     - 0.37048
      - C
      - supply
    * - Output noise at 70 C, Bode estimate
@@ -357,12 +356,12 @@ Further figures printed by the benches of the same runs follow. They have no row
      - µV rms
      - noise
    * - Flicker at OUT, 0.1 Hz to the filter band, .noise
-     - 5.2213
+     - 5.2212
      - 5.1112
      - 4.6565
      - 4.6565
-     - 5.2213
-     - 5.2213
+     - 5.2212
+     - 5.2212
      - µV rms
      - noise
    * - OTA Gm at 70 C
@@ -420,30 +419,30 @@ Further figures printed by the benches of the same runs follow. They have no row
      - µA
      - core
    * - Settled OUT − VCM after EN
-     - 54.698
-     - 49.397
-     - 63.105
-     - 49.397
-     - 54.698
-     - 63.105
+     - 54.697
+     - 49.395
+     - 63.103
+     - 49.395
+     - 54.697
+     - 63.103
      - mV
      - settle
    * - Non-overlap gap
      - 21.326
      - 25.859
-     - 18.003
-     - 18.003
+     - 18.002
+     - 18.002
      - 21.326
      - 25.859
      - ns
      - phases
    * - Early-phase lead
      - 7.4349
-     - 8.9979
+     - 8.9981
      - 6.3851
      - 6.3851
      - 7.4349
-     - 8.9979
+     - 8.9981
      - ns
      - phases
    * - Loop gain at 10 Hz, transfer phase

@@ -81,19 +81,22 @@ Transient time spent at the edges
    One 20-cycle channel transient at tt and 35 C took 150 s alone on one core: 42,731 time points, 2,117 a cycle, of which 1,211 were steps under 0.1 ns within the first 100 ns after the two clock edges and 200 were 20 ns steps set by the tran step in the quiet part. A run with ngspice's resource report gave 3.2 Newton iterations a point, 24 % of the points rejected, and 85 % of the time in device evaluation, so the cost follows the 164 PSP devices, which with their internal nodes make 1,332 unknowns. The step ceiling was raised to 100 ns and the truncation tolerance to trtol = 15, and the nine load devices became one nine-finger device: the same transient took about 95 s with 27,043 points, and its settled output moved by 1.5 µV at tt and 35 C and by 0.8 µV at slow_cold and 0 C. The trapezoidal method was twice as fast with 0.1 µV of change at tt and fast_hot, but stopped with a time step too small in Q1 at slow_cold and 0 C, and with xmu = 0.3 it ran but moved the output by 8 µV. A relative tolerance of 2e-4 or 3e-4 stopped likewise in Q1. chgtol = 1e-16 gave 12 % fewer points but only 3 % less time, and KLU 6 % less time, so neither was kept. trtol = 15 then stopped with a time step too small in Q1 in three runs (the supply bench at tt with smaller top-plate dummies, the clock bench at tt at 110 kHz, and the core bench with the dead start-up leg at slow_cold), and trtol = 10 ran all three to the end, so trtol = 10 is kept at about 10 % more time. Eight such transients side by side took about twice as long each as three or four. On the extracted filter core the transient takes 145 s alone and 167 s with four side by side.
 
 Extracted fingers as separate devices
-   Magic writes each finger of a multi-finger device as its own instance, so the extracted filter core held 128 MOS devices where its schematic has 41, the input pair alone as 64. A channel bench run then took 12.3 to 12.9 minutes at a corner against the 12-minute budget. scripts/merge_fingers.py writes fingers that share all four nets and every parameter once, with m set to their count, which the kit's model multiplies exactly, and leaves edge fingers with other areas and every parasitic capacitor as Magic wrote them: 128 fingers become 58 instances. The talus configuration signs off on that netlist through its extracted key, and netgen matches it to the schematic. One 20-cycle transient at tt and 35 C (`signoff sim signoff/talus.toml channel_point --corner tt --at temp=35`, two runs side by side) took 120 s against 171 s on Magic's netlist and read 56.228 mV against 56.229 mV (40.636 C against 40.643 C before trim). The filter-core configuration keeps Magic's own netlist for the loop bench.
+   Magic writes each finger of a multi-finger device as its own instance, so the extracted filter core held 128 MOS devices where its schematic has 41, the input pair alone as 64. A channel bench run then took 12.3 to 12.9 minutes at a corner against the 12-minute budget. scripts/merge_fingers.py writes fingers that share all four nets and every parameter once, with m set to their count, which the kit's model multiplies exactly, and leaves edge fingers with other areas and every parasitic capacitor as Magic wrote them: 128 fingers become 58 instances. The talus configuration signs off on that netlist through its extracted key, and netgen matches it to the schematic. One 20-cycle transient at tt and 35 C (`signoff sim signoff/talus.toml channel_point --corner tt --at temp=35`, two runs side by side) took 120 s against 171 s on Magic's netlist and read 56.228 mV against 56.229 mV (40.636 C against 40.643 C before trim). The filter-core configuration keeps Magic's own netlist for the loop bench. The kit divides threshold and mobility mismatch by the square root of m·W·L, so for those a merged instance draws as its fingers did together, but it draws its 3 nm width and length offsets once for all its fingers; the mismatch samples of the CI run of commit 9f3247f (0.164 to 0.235 C) are therefore new draws, not the samples of the run of commit 1320081 (0.177 to 0.258 C) moved.
 
 Branch ratio under the switched load of C1
    Each cycle C1 carries C1·ΔVBE from VBE1 to VBE2, so at the sampling instants (the falls of P1E and P2E) the Q2 array carries 1.73 % (0 C) to 1.77 % (70 C) more current than Q1, against −9 ppm at the DC operating point. The sampled ΔVBE is 0.42 mV (0 C) to 0.54 mV (70 C) below the static one, 2.3 C to 3.0 C before trim (model bench at tt). A model fed with the static ratio misses by that much. The model bench reads the branch currents at the sampling instants from the channel runs, biases the npn fixture at those currents, and takes the switch charge from a channel run whose filter inputs are both on VBE1. It then read 0.024 C at tt (`signoff sim signoff/talus.toml model --corner tt`, 163 s).
 
 Channel transients stopping after a clock edge
-   In the CI run of commit d9ed1d4 the channel bench at fast_hot stopped at 52.5 C, 155 µs, with a time step too small in Q1, and the same bench outside CI stopped at the same point (`signoff sim signoff/talus.toml channel --corner fast_hot`, and channel_point at 52.5 C). With Newton's current tolerance raised to 10 pA (abstol = 1e-11) that run went through and moved the trimmed error by less than 0.001 C at tt and slow_cold, but the fast_hot bench then stopped at 70 C, 175 µs, and the model bench's 0 C transient at tt at 155 µs, so it was not kept. Every such stop came at the first step after a rising clock edge. Written with 17 digits, the last time point accepted before the stop at 155 µs was 1.5499999999999997e-04: the pulse source computes its corners from its delay and period each cycle. The channel decks now take the clock from benches/clock_pwl.spice, a piecewise-linear source with the same corners, each one number evaluated once from the period (scripts/clock_pwl.py, with a test that its corners are the pulse's at 90, 100 and 110 kHz). The 52.5 C run at fast_hot then ran to the end. The time-step control of ngspice at these edges was not traced in its source, so that the pulse's arithmetic is the cause is not shown; that no channel transient of the CI run stops is.
+   In the CI run of commit d9ed1d4 the channel bench at fast_hot stopped at 52.5 C, 155 µs, with a time step too small in Q1, and the same bench outside CI stopped at the same point (`signoff sim signoff/talus.toml channel --corner fast_hot`, and channel_point at 52.5 C). With Newton's current tolerance raised to 10 pA (abstol = 1e-11) that run went through and moved the trimmed error by less than 0.001 C at tt and slow_cold, but the fast_hot bench then stopped at 70 C, 175 µs, and the model bench's 0 C transient at tt at 155 µs, so it was not kept. Every such stop came at the first step after a rising clock edge. Written with 17 digits, the last time point accepted before the stop at 155 µs was 1.5499999999999997e-04: the pulse source computes its corners from its delay and period each cycle. The channel decks now take the clock from benches/clock_pwl.spice, a piecewise-linear source with the same corners, each one number evaluated once from the period (scripts/clock_pwl.py, with a test that its corners are the pulse's at 90, 100 and 110 kHz). The 52.5 C run at fast_hot then ran to the end. The time-step control of ngspice at these edges was not traced in its source, so that the pulse's arithmetic is the cause is not shown. In the CI run of commit 9f3247f every channel, clock and model transient ran to the end at all three corners, the trimmed error read 0.19686, 0.19097 and 0.19967 C, against 0.19683 and 0.19091 C with the pulse clock at tt and slow_cold outside CI, and the fast_hot row has its first figure since the merged extraction.
 
 Open emitter stopping the model bench
    With the short-emitter fault planted, the model bench at slow_cold stopped in the CI run of commit d9ed1d4: the operating point of the 70 C channel run failed gmin and source stepping, and ngspice's transient fallback put VBE2 above VBE1 (0.632 against 0.589 V), which the bench refuses. The fault check counted an error, not a failed row. A plain operating point of the same deck converges, but at tt the plain operating point of the working channel failed at 35 C. The bench now runs its held operating points first (a few seconds) and starts each channel run's core from their voltages at the same temperature through .nodeset. The faulted bench then read model_error_c = 22.9 C at slow_cold, and the working one 0.0237 C at tt against 0.0238 C before (`signoff sim signoff/talus.toml model`, one corner each).
 
 Model bench on two cores
    The fault check reruns the model bench at each corner on two cores. With loaded runs at 17.5, 35 and 52.5 C and joined runs at all five temperatures it used 7.2 CPU-minutes at tt and took 3 min 42 s on two cores, against 4 minutes. Those runs gave, at tt, branch ratios within 3.5 ppm of the straight line between 0 and 70 C (12 ppm at slow_cold, the faulted run), branch currents within 0.05 % of it, and switch charges within 0.0057 fC (0.3 µV at OUT). The bench now takes the loaded core and the joined output at 0 and 70 C only, from the two reference transients and two joined runs, and takes the three temperatures between on the straight line. model_error_c compares the readings at 0 and 70 C, where nothing is interpolated. It then used 5.0 to 5.4 CPU-minutes a corner.
+
+Model above the transistors at slow_cold
+   In the CI run of commit 9f3247f the model read 0.024 C above the transistors at tt and 0.016 C at fast_hot, but 0.100 C (0 C) and 0.143 C (70 C) above them at slow_cold, 18 to 26 µV at OUT. At every corner the npn fixture, biased at the branch currents read at the sampling instants, gives the same ΔVBE as VBE1 − VBE2 of the core at those instants to 0.1 µV (49.4004 mV at slow_cold and 0 C), so the difference lies between the VBE nodes at those instants and OUT: the OTA's gain and offset, the switch charge, and how C1 takes its charge from nodes that are still moving. slow_cold is also where the clock row is worst (0.61 C for 10 % of clock), which points to the last of these, but that was not measured. The row is met with 0.36 C to spare.
 
 Supply and clock benches from a precharge at the corner's temperature
    The supply and clock benches precharge the filter at the expected output at the corner's own temperature and extrapolate after ten cycles. At the three corners the supply figure then moved by less than 0.001 C/V from the 20-cycle runs (0.2975, 0.4109 and 0.2187 C/V against 0.2972, 0.4108 and 0.2182 C/V).

@@ -128,7 +128,7 @@ The first schematic was run in CI on a clean clone, its netlists were read and i
    * - 17
      - Clock. The settled output moved by +0.40 C at 90 kHz and −0.44 C at 110 kHz (tt, 27 C): a node did not settle within a phase.
      - unbudgeted sensitivity
-     - Measured: the core's loop, slowed by the 15 pF and 5 pF on the mirror's gate lines, was still recovering from C1's charge when each phase ended, and 68 of the 78 µV moved between 100 and 110 kHz at tt lay across the VBE nodes. Removing the decoupling met the row but put bode_phase1 at 20.4 % at slow_cold, and the two smaller decouplings tried failed one row or the other. The decoupling is kept, and the row is open with three recorded attempts.
+     - Measured: the core's loop, slowed by the 15 pF and 5 pF on the mirror's gate lines, was still recovering from C1's charge when each phase ended, and 68 of the 78 µV moved between 100 and 110 kHz at tt lay across the VBE nodes. Removing the decoupling met the row but put bode_phase1 at 20.4 % at slow_cold, and the two smaller decouplings tried failed one row or the other. The decoupling is kept, and the row is open with four recorded attempts (the fourth, a doubled branch current, met it but stopped a fast_hot channel transient).
      - Row clock of signoff/talus.toml (clock bench, 90, 100 and 110 kHz at the corner's temperature), listed in signoff/pending with its best figure; design notes, "Reading follows the clock period".
    * - 18
      - `make sim`, the first command a new user runs, took about 27 min for five temperatures in one process.
@@ -153,13 +153,13 @@ The first schematic was run in CI on a clean clone, its netlists were read and i
    * - 22
      - Fault cost. Faults are planted after every other check on two cores each, so a short-emitter fault on a model bench of three long transients would cost two rounds of about 7 minutes a corner and take the whole run past 30 minutes.
      - breaks CI
-     - The model bench runs two 20-cycle transients (0 and 70 C) side by side with short block runs beside them.
-     - Model bench at tt: 163 s (`signoff sim signoff/talus.toml model --corner tt`). Its time inside the fault on two cores and the whole timed .ci/run are not measured yet.
+     - The model bench runs two 20-cycle transients (0 and 70 C) side by side with short block runs beside them, and takes the loaded core and the switch charge between 0 and 70 C on the straight line between its runs there (design notes, "Model bench on two cores").
+     - Timed clean-clone .ci/run of commit 9f3247f: model bench 163 to 174 s a corner, its reruns inside the short-emitter fault 133 to 141 s on two cores, faults 277 s, the whole run 1,354 s and 122 core-minutes.
    * - 23
      - Model absorbs the fault. NF taken from the core as ΔVBE/(V_T·ln 8) would follow a missing emitter, and NF from a lone device would miss the emitter-resistance term (7/8)·I·RE, about 74 µV.
      - breaks CI or the model row
      - NF(T) and RE come from a fixture of one and eight kit npn13G2 at the core's branch currents, β and the branch ratio from branch totals, and the model refuses an effective NF outside 1.00 to 1.05.
-     - tests/test_model.py. Model bench at tt: 0.024 C. With tests/faults/short_emitter.patch applied by hand at tt, before the joined-input charge run was added: 22.7 C.
+     - tests/test_model.py. Timed clean-clone .ci/run of commit 9f3247f: model row 0.024, 0.143 and 0.016 C (tt, slow_cold, fast_hot), and with tests/faults/short_emitter.patch planted by the fault check 22.76, 22.92 and 22.73 C, so the fault is caught at every corner.
 
 Bench CPU time
 --------------
@@ -255,3 +255,60 @@ The times below are wall seconds of each run in the timed `.ci/run` on a clean c
 
 One budget is not met: a channel run takes 12.3 to 12.9 minutes against 12. The faults took 110 s after the spec group. A 20-cycle transient at 35 C takes 145 s alone on the extracted filter core against about 100 s on the schematic, because the extraction holds the input pair as 64 finger devices and the other split devices as their fingers, 128 MOS devices where the schematic has 41. The same transient took 167 s with four benches side by side. Merging the parallel fingers in an extraction of the project's own, which signoff accepts when it matches the schematic and keeps Magic's capacitance, is the next step and was not done. Every figure of the results table moved by less than 0.01 C between the old and the new tolerances on the same circuit (1.5 µV at tt and 35 C, 0.8 µV at slow_cold and 0 C, noise bench unchanged), and settle_us is now interpolated, so it no longer moves in steps of one period.
 
+Bench run time with the model bench
+-----------------------------------
+
+The times below are wall seconds of each run, from the first to the last file that it wrote, in the timed `.ci/run` on a clean clone of commit 9f3247f with an empty HOME, signoff running six benches side by side on an 8-core machine of the project's kind. The whole `.ci/run` took 1,354 s of wall time and 122 core-minutes of user time, the talus configuration's spec group 1,030 s and its faults 277 s. The earlier figures are those of the run of commit 1320081 above, on Magic's netlist with every finger a device and the pulse clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 40
+
+   * - Bench
+     - Commit 1320081, wall s (tt, slow_cold, fast_hot)
+     - Commit 9f3247f, wall s (tt, slow_cold, fast_hot)
+     - What runs
+   * - channel
+     - 776, 740, 769
+     - 690, 659, 678
+     - five 20.5-cycle transients, 0 to 70 C, on the extraction with merged fingers and the piecewise-linear clock
+   * - settle
+     - 615, 611, 589
+     - 570, 567, 536
+     - one 80-cycle transient from EN
+   * - clock
+     - 232, 237, 223
+     - 177, 176, 166
+     - three 10.5-cycle transients at 90, 100 and 110 kHz
+   * - model
+     - (new)
+     - 174, 163, 163
+     - held operating points, two 20-cycle transients (0 and 70 C), two joined-input runs, the npn fixture and the noise inputs, three ngspice processes at once
+   * - supply
+     - 153, 154, 143
+     - 133, 133, 120
+     - two 10.5-cycle transients at 2.7 and 3.6 V
+   * - phases
+     - 116, 118, 114
+     - 89, 87, 86
+     - one 200 µs transient
+   * - idd
+     - 75 (tt only)
+     - 64 (tt only)
+     - one 10.5-cycle transient, five cycles averaged
+   * - core
+     - 41, 46, 43
+     - 39, 46, 39
+     - start-up with the phases idle and three branch-ratio start-ups
+   * - noise
+     - 21, 22, 20
+     - 12, 13, 15
+     - block runs, injection and .noise runs with the per-source breakdown
+   * - loop
+     - 10, 14, 17
+     - 7, 9, 9
+     - AC double injection in both phases
+
+Inside the fault check, on two cores each, the short-emitter fault's model bench took 133, 135 and 141 s, the dead start-up leg's core bench 34, 34 and 30 s and the lost non-overlap's phases bench 88, 93 and 82 s (tt, slow_cold, fast_hot). Every run is under its budget, but the channel bench keeps only 30 s of its 12 minutes at tt: a machine 5 % slower than this one would miss it. The mismatch bench's 30 samples take about 2 s each.
+
+Against the run of commit 1320081 the figures of the results table moved by less than 0.01 C, except the mismatch samples (0.164 to 0.235 C against 0.177 to 0.258 C) and settle (473 against 475 µs at tt and 475 against 480 µs at fast_hot). The kit divides each MOS device's threshold and mobility mismatch by the square root of m·W·L, so for those a merged instance draws what its fingers drew together; its width and length offsets (3 nm each) are drawn once for all its fingers, where separate fingers drew one each, so that part of the spread is larger on the merged netlist. The 30 samples are new draws (the netlist holds fewer devices), not the old samples moved.

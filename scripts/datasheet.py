@@ -167,7 +167,8 @@ def read_report(path):
         report = json.loads(path.read_text())
         items = report["checks"]["spec"]["items"]
         listed = [(item["name"], item["status"], item.get("pending")) for item in items]
-        return {"verdict": report["verdict"], "items": listed}
+        failed = [(item["name"], item.get("text")) for item in items if item["status"] == "fail"]
+        return {"verdict": report["verdict"], "items": listed, "failed": failed}
     except OSError as error:
         raise ValueError(f"{path}: {error.strerror}") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
@@ -246,8 +247,10 @@ def netlists(folder):
                 break
             head.append(line.lower())
         text = " ".join(head)
-        if "extracted by magic" in text or "merge_fingers" in text:
+        if "extracted by magic" in text:
             found[path.stem] = "extracted"
+        elif "extracted by the project" in text or "merge_fingers" in text:
+            found[path.stem] = "merged"
         else:
             raise ValueError(f"{path}: cannot tell whether this netlist is a schematic or an extraction")
     return found
@@ -773,13 +776,24 @@ def unmet_text(rows, run):
 
 def describe(cells):
     extracted = sorted(name for name, kind in cells.items() if kind == "extracted")
+    merged = sorted(name for name, kind in cells.items() if kind == "merged")
     schematic = sorted(name for name, kind in cells.items() if kind == "schematic")
     parts = []
     if extracted:
         parts.append(f"{' and '.join(extracted)} as Magic's extraction of the drawn layout")
+    if merged:
+        parts.append(f"{' and '.join(merged)} as Magic's extraction of the drawn layout with identical parallel "
+                     "fingers written once (scripts/merge_fingers.py)")
     if schematic:
         parts.append(f"{' and '.join(schematic)} as {'schematics' if len(schematic) > 1 else 'its schematic'}")
     return ", and ".join(parts)
+
+
+def failed(report):
+    """The spec items that failed in a run, as a clause for the sentence that gives its verdict."""
+    if not report.get("failed"):
+        return ""
+    return " on " + " and ".join(f"{name} ({text})" if text else name for name, text in report["failed"])
 
 
 def short(folder):
@@ -793,11 +807,11 @@ def table_text(run_dir, core_dir, run, core_run, rows, core_rows, cells, core_ce
             "make datasheet writes it again.", "",
             f".. |run| replace:: {run}", f".. |core_run| replace:: {core_run}", ""]
     status = ""
-    if "extracted" in cells.values() and any("on the schematic" in row.status for row in rows):
+    if {"extracted", "merged"} & set(cells.values()) and any("on the schematic" in row.status for row in rows):
         status = (" The status column is copied from signoff's table, which reads \"on the schematic\" for "
                   "this configuration although its filter core is the extracted one.")
     text.append(f"The figures below come from {run}, as `signoff run` printed them into {short(run_dir)}/spec "
-                f"(table.md and values.csv). That run ended SIGNOFF {report['verdict']}. Its decks hold "
+                f"(table.md and values.csv). That run ended SIGNOFF {report['verdict']}{failed(report)}. Its decks hold "
                 f"{describe(cells)}.{status} Min and Max are taken over the three corners, and Typ is the typical "
                 "corner, or the mean of the samples at tt for the mismatch rows. The noise rows are Bode "
                 "estimates checked against .noise with the switches held, since ngspice has no periodic noise "
@@ -835,7 +849,9 @@ def model_text(run_dir, run, runs, cells):
     error = ", ".join(f"{printed(runs[corner]['figures']['model_error_c'])} C at {corner}" for corner in CORNERS)
     lines.append(f"The model bench of {run} gathered the model's inputs from block runs at each corner "
                  f"(model_inputs.json in {short(run_dir)}/spec/model/CORNER) and compared the model's reading "
-                 "before trim with the reading of its own whole-channel transients at 0 and 70 C. The largest "
+                 "before trim with the reading of its own whole-channel transients at 0 and 70 C. The loaded "
+                 "core's branch currents and the switch charge at 17.5, 35 and 52.5 C lie on the straight line "
+                 "between the runs at 0 and 70 C (design notes, Model bench on two cores). The largest "
                  f"difference, model_error_c, is {error}, against at most 0.5 C. The table below evaluates the "
                  "model again on the same inputs and sets its nominal reading beside the channel bench's at each "
                  f"of the five temperatures. The channel bench holds {describe(cells)}.\n")

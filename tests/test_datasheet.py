@@ -129,6 +129,9 @@ def test_netlists_named_by_their_origin(tmp_path):
     (tmp_path / "netlists" / "ptat_core.schematic.spice").write_text("* ptat_core\n.subckt ptat_core a\n")
     (tmp_path / "netlists" / "filter_core.spice").write_text("* filter_core, extracted by Magic\n.subckt filter_core a\n")
     assert datasheet.netlists(tmp_path) == {"ptat_core": "schematic", "filter_core": "extracted"}
+    # signoff's header for an extraction given through the extracted key (the merged fingers)
+    (tmp_path / "netlists" / "filter_core.spice").write_text("* filter_core, extracted by the project\n* filter_core\n")
+    assert datasheet.netlists(tmp_path)["filter_core"] == "merged"
     (tmp_path / "netlists" / "phase_gen.spice").write_text(".subckt phase_gen a\n")
     with pytest.raises(ValueError):
         datasheet.netlists(tmp_path)

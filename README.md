@@ -17,29 +17,29 @@ The filter is the low-pass of Fig. 5 of Enz, Krummenacher and Boukhayma, "Simple
 
 ## Results
 
-The filter core is drawn (doc/filter_core_layout.png, 290,239 µm² with 119,771 µm² of MIM) and signs off on its own configuration, signoff/filter_core.toml: zero DRC errors, an LVS match, and the phase margin row on the extracted core, SIGNOFF PASS. Every bench of signoff/talus.toml simulates that extracted filter core, with the PTAT core and the phase generator as schematics. The figures below are printed by `signoff run signoff/talus.toml` as `.ci/run` calls it, in a timed run of `.ci/run` on a clean clone of commit 1320081 with an empty HOME on an 8-core machine of the project's kind, which ended SIGNOFF OPEN after 1,257 s (107 core-minutes). The run of commit 8c930b3 before it, on four cores for signoff, printed the same figures. Rows marked extracted ran on the extracted filter core.
+The filter core is drawn (doc/filter_core_layout.png, 290,239 µm² with 119,771 µm² of MIM) and signs off on its own configuration, signoff/filter_core.toml: zero DRC errors, an LVS match, and the phase margin row on the extracted core, SIGNOFF PASS. Every bench of signoff/talus.toml simulates that extracted filter core, with the PTAT core and the phase generator as schematics. The figures below are printed by `signoff run signoff/talus.toml` as `.ci/run` calls it, in a timed run of `.ci/run` on a clean clone of commit 9f3247f with an empty HOME on an 8-core machine of the project's kind, which took 1,354 s (122 core-minutes). That run ended SIGNOFF FAIL on the clock row, which is in signoff/pending, and on the pending row of the model, which nothing failed under and which is now removed; with only the clock row open the configuration ends SIGNOFF OPEN. Rows marked extracted ran on Magic's extraction of the filter core with identical fingers merged (scripts/merge_fingers.py).
 
 | Row | Limit | tt (3.3 V, 27 C) | slow_cold (ss, 2.7 V, 0 C) | fast_hot (ff, 3.6 V, 70 C) | State |
 |---|---|---|---|---|---|
 | error_tt, error: error after two-point trim, 0 to 70 C (extracted) | at most 1.5 C | 0.197 C | 0.191 C | 0.200 C | met |
-| error_mismatch: same, 30 mismatch samples at tt (extracted) | at most 1.5 C | 0.177 to 0.258 C | not run (tt only) | not run (tt only) | met |
+| error_mismatch: same, 30 mismatch samples at tt (extracted) | at most 1.5 C | 0.164 to 0.235 C | not run (tt only) | not run (tt only) | met |
 | noise: output noise at 70 C, Bode estimate on extracted parameters | at most 0.1 C | 0.0872 C | 0.0857 C | 0.0889 C | met |
 | bode_phase1: phase 1 .noise against the Bode value, worst of C1, C2 and the sampling capacitor, 70 C (extracted) | at most 20 % | 1.33 % | 1.81 % | 1.10 % | met |
 | bode_phase2: phase 2 .noise against the Bode value, 70 C (extracted) | at most 20 % | 1.49 % | 1.92 % | 1.21 % | met |
 | supply: sensitivity, 2.7 to 3.6 V (extracted) | at most 0.5 C/V | 0.298 C/V | 0.412 C/V | 0.219 C/V | met |
 | idd: supply current at 3.3 V (extracted) | at most 35 µA | 24.78 µA | not run (tt only) | not run (tt only) | met |
 | core_startup: PTAT core start from EN, phases idle (extracted load) | at most 1000 µs | 15.3 µs | 16.3 µs | 17.1 µs | met |
-| settle: OUT within 0.1 C of final after EN (extracted) | at most 1000 µs | 475 µs | 471 µs | 480 µs | met |
+| settle: OUT within 0.1 C of final after EN (extracted) | at most 1000 µs | 473 µs | 471 µs | 475 µs | met |
 | phase_margin: OTA in the transfer phase, real load (extracted) | at least 60° | 92.8° | 93.6° | 92.2° | met |
 | phases: sequence violations (extracted load) | 0 | 0 | 0 | 0 | met |
 | clock: reading shift for ±10 % of clock, a row of the project's own (extracted) | at most 0.1 C | 0.43 C | 0.61 C | 0.35 C | missed, in signoff/pending |
-| model: model against transistors before trim | at most 0.5 C | 0.024 C (`signoff sim ... model --corner tt`, not the CI run) | not run | not run | in signoff/pending |
-| error_stretch, error_mismatch_stretch (stretch, gate nothing) | at most 0.75 C | 0.197 C; 0.177 to 0.258 C | 0.191 C | 0.200 C | met |
+| model: model against transistors before trim, at 0 and 70 C (extracted) | at most 0.5 C | 0.024 C | 0.143 C | 0.016 C | met |
+| error_stretch, error_mismatch_stretch (stretch, gate nothing) | at most 0.75 C | 0.197 C; 0.164 to 0.235 C | 0.191 C | 0.200 C | met |
 | noise_stretch (stretch, gates nothing) | at most 0.05 C | 0.0872 C | 0.0857 C | 0.0889 C | missed |
 
-Other figures of the same run: OUT − VCM reads 49.559 mV at 0 C and 62.975 mV at 70 C at tt, 8.3 C high before trim (the npn13G2 card's emission coefficient, below); the OTA has 85.3 dB of DC gain and a unity-gain frequency of 241 kHz in the transfer phase at tt; the phase generator's non-overlap gap is 21.3 ns at tt (18.0 ns at fast_hot, 25.9 ns at slow_cold), with the early phases leading by 7.4 ns. The planted faults (dead start-up leg, lost non-overlap, missing substrate ties) are caught, and the project's LU.b and wide-metal spacing scripts find no violation in the filter core. The corner crossings are in doc/crossings.rst.
+Other figures of the same run: OUT − VCM reads 49.558 mV at 0 C and 62.974 mV at 70 C at tt, 8.3 C high before trim (the npn13G2 card's emission coefficient, below); the OTA has 85.3 dB of DC gain and a unity-gain frequency of 241 kHz in the transfer phase at tt; the phase generator's non-overlap gap is 21.3 ns at tt (18.0 ns at fast_hot, 25.9 ns at slow_cold), with the early phases leading by 7.4 ns. The planted faults (dead start-up leg, lost non-overlap, short emitter, missing substrate ties) are caught (the short emitter moves the model row to 22.7 to 22.9 C), and the project's LU.b and wide-metal spacing scripts find no violation in the filter core. The corner crossings are in doc/crossings.rst.
 
-In the run of commit 1320081 a channel bench run took 12.3 to 12.9 minutes at a corner against 12, because the extracted filter core held the input pair as 64 finger devices. The talus benches now simulate that extraction with identical fingers merged (scripts/merge_fingers.py, `make extract`), which took one transient from 171 s to 120 s; no timed clean-clone run has confirmed the budget yet. The datasheet is doc/datasheet.rst. The whole `.ci/run` takes 21 minutes. The clock row is open with three recorded attempts (doc/design_notes.rst, "Reading follows the clock period").
+In the same run a channel bench run took 659 to 690 s at a corner against the 12-minute budget (12.3 to 12.9 minutes in the run of commit 1320081, on Magic's netlist with every finger a device), the model bench 163 to 174 s, and the short-emitter fault's reruns of the model bench 133 to 141 s a corner on two cores; doc/design_review.rst lists every bench. The datasheet, doc/datasheet.rst, is drawn from this run. The clock row is open with four recorded attempts (doc/design_notes.rst, "Reading follows the clock period").
 
 doc/channel_tt.png is drawn by `make plots` from the settle bench at tt of the CI run of commit eabbef1, on the first schematic: the non-overlapping phases at the sixth P1 after EN, the core's start and OUT settling from reset.
 
