@@ -1,9 +1,10 @@
 """Writes benches/clock_pwl.spice, the clock of the channel benches as a piecewise-linear source.
 
 The pulse source that it replaces computes its corners from the delay and the period again each cycle.
-In the channel transients that stopped with a time step too small in Q1 (at 155 us and at 175 us), the
-last time point accepted was the rising edge, written as 1.5499999999999997e-04 at 155 us, and the step
-that followed it failed. Here each corner is one number, evaluated once from the period.
+The channel transients that stopped with a time step too small in Q1 stopped at rising edges (155 us and
+175 us); in the one written out with 17 digits (fast_hot, 52.5 C) the last time point accepted was the
+edge at 155 us, as 1.5499999999999997e-04, and the step that followed it failed. Here each corner is one
+number, evaluated once from the period.
 
 Usage: python3 scripts/clock_pwl.py [output]"""
 import sys

@@ -144,7 +144,7 @@ def nodeset(voltages):
 
 def channel_run(runner, name, stop_s):
     """Enabled channel from a precharged filter, with the core's nodes and branch currents."""
-    path = "xdut.xcore."
+    path = f"{CHANNEL_PATH}xcore."
     control = [
         f"alterparam pre_uv = {PRECHARGE_UV_PER_K * (runner.temp_c + ZERO_CELSIUS):.4f}",
         "reset",
@@ -203,25 +203,25 @@ def reference(runner):
     return {"settled_v": settled, "residue_v": residue, "loaded": read_channel(core_path)}
 
 
+def on_line(measured, what):
+    """A figure at each of TEMPS_C on the straight lines between the temperatures where it was measured."""
+    temps = sorted(measured)
+    if len(temps) < 2 or temps[0] > min(TEMPS_C) or temps[-1] < max(TEMPS_C):
+        raise ValueError(f"{what} at {temps} C do not span {min(TEMPS_C)} to {max(TEMPS_C)} C")
+    return [float(np.interp(temp_c, temps, [measured[t] for t in temps])) for temp_c in TEMPS_C]
+
+
 def loaded_at_temps(measured):
     """Branch currents of the loaded core at each of TEMPS_C, from the transients at the temperatures they ran.
 
     Between those temperatures the Q1 current and the branch ratio are taken as linear in temperature: with
-    loaded runs at all five temperatures the ratio stayed within 3.5 ppm of that line at tt and 12 ppm at
-    slow_cold (0.3 µV of ΔVBE), and the current within 0.05 %. The core's voltages are kept where measured."""
-    temps = sorted(measured)
-    if len(temps) < 2 or temps[0] > min(TEMPS_C) or temps[-1] < max(TEMPS_C):
-        raise ValueError(f"loaded runs at {temps} C do not span {min(TEMPS_C)} to {max(TEMPS_C)} C")
-    currents = [measured[t]["ie1_a"] for t in temps]
-    ratios = [measured[t]["ie2_a"] / measured[t]["ie1_a"] for t in temps]
-    cores = []
-    for temp_c in TEMPS_C:
-        if temp_c in measured:
-            cores.append(dict(measured[temp_c]))
-            continue
-        current = float(np.interp(temp_c, temps, currents))
-        cores.append({"ie1_a": current, "ie2_a": current * float(np.interp(temp_c, temps, ratios))})
-    return cores
+    loaded runs at all five temperatures the ratio stayed within 3.5 ppm of that line at tt (12 ppm at
+    slow_cold with the short-emitter fault planted, 0.3 µV of ΔVBE), and the current within 0.05 %. The
+    core's voltages are kept where measured."""
+    currents = on_line({t: core["ie1_a"] for t, core in measured.items()}, "loaded runs")
+    ratios = on_line({t: core["ie2_a"] / core["ie1_a"] for t, core in measured.items()}, "loaded runs")
+    return [dict(measured[temp_c]) if temp_c in measured else {"ie1_a": current, "ie2_a": current * ratio}
+            for temp_c, current, ratio in zip(TEMPS_C, currents, ratios)]
 
 
 # switch charge
@@ -454,10 +454,7 @@ def charge_at_temps(joined, points, c1, c2):
         # V(OUT) - V(VCM) = (1 + C1/C2)·(Vos - V(OUT)/A0) + q/C2 with no ΔVBE on C1
         residual = output - gain * (point["vg"] - output / point["a0"])
         measured[temp_c] = c2 * residual
-    temps = sorted(measured)
-    if len(temps) < 2 or temps[0] > min(TEMPS_C) or temps[-1] < max(TEMPS_C):
-        raise ValueError(f"joined runs at {temps} C do not span {min(TEMPS_C)} to {max(TEMPS_C)} C")
-    return [float(np.interp(temp_c, temps, [measured[t] for t in temps])) for temp_c in TEMPS_C]
+    return on_line(measured, "joined runs")
 
 
 def check_finite(value, where="figures"):
