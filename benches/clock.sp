@@ -3,7 +3,7 @@ channel reading against clock frequency
 
 .control
 set num_threads=1
-save v(out) v(vcm) v(xdut.p1e)
+save v(out) v(vcm) v(xdut.p1e) v(xdut.p2e) v(xdut.vbe1) v(xdut.vbe2)
 let dvbe_uv = 1.018*179.21*($temp + 273.15)
 alterparam pre_uv = $&dvbe_uv
 * precharged at the expected output, the filter needs ten cycles at each clock before the extrapolation,
@@ -15,6 +15,7 @@ foreach khz 90 100 110
   reset
   tran 100n $&stop 0 100n
   wrdata clock_$khz v(out) v(vcm) v(xdut.p1e)
+  wrdata core_$khz v(xdut.vbe1) v(xdut.vbe2) v(xdut.p1e) v(xdut.p2e)
 end
 .endc
 .end

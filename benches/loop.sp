@@ -14,7 +14,7 @@ vvcm vcm_src 0 0.8
 rvcm vcm_src vcm 1k
 
 * bias core
-xcore vdd 0 en vbe1 vbe2 ibias ptat_core
+xcore vdd 0 en vbe1 vbe2 ibias pb pc ptat_core
 
 * phases held static
 vp1 p1_src 0 {vdd*hold}

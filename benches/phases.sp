@@ -5,16 +5,17 @@ phase generator sequence
 vsup vdd 0 {vdd}
 vphase vdd vdd_phase 0
 
-* clock, 100 kHz
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
+* clock, 100 kHz, rising at 5 us and every period after (scripts/clock_pwl.py)
+.param period=10u
+.include benches/clock_pwl.spice
 rclk clk_src clk 1k
 
 * enable
-* up at 12 us in clk high, down at 57 us in clk low, up at 76 us in clk low, down at 122 us in clk high;
-* up 0.16 ns after the clk rise at 140 us, just inside the retiming decision point at tt, and down 0.5 ns after
-* the clk fall at 185 us (50 % points)
-ven en_src 0 pwl(0 0 12u 0 12.005u {vdd} 57u {vdd} 57.005u 0 76u 0 76.005u {vdd} 122u {vdd} 122.005u 0
-+ 140.00016u 0 140.00516u {vdd} 185.0005u {vdd} 185.0055u 0)
+* up at 17 us in clk high, down at 62 us in clk low, up at 81 us in clk low, down at 127 us in clk high;
+* up 0.16 ns after the clk rise at 145 us, just inside the retiming decision point at tt, and down 0.5 ns after
+* the clk fall at 190 us (50 % points)
+ven en_src 0 pwl(0 0 17u 0 17.005u {vdd} 62u {vdd} 62.005u 0 81u 0 81.005u {vdd} 127u {vdd} 127.005u 0
++ 145.00016u 0 145.00516u {vdd} 190.0005u {vdd} 190.0055u 0)
 ren en_src en 1k
 
 * filter core inputs
@@ -49,10 +50,10 @@ xwen en 0 cparasitic c=40f
 set num_threads=1
 save v(clk) v(en) v(p1) v(p1e) v(p2) v(p2e) v(rst) i(vphase)
 
-tran 100n 200u 0 100n
+tran 100n 205u 0 100n
 
-meas tran idd_run avg i(vphase) from=0 to=200u
-meas tran idd_on avg i(vphase) from=20u to=50u
+meas tran idd_run avg i(vphase) from=0 to=205u
+meas tran idd_on avg i(vphase) from=25u to=55u
 let idd_phase_ua = idd_run*1e6
 let idd_active_ua = idd_on*1e6
 print idd_phase_ua idd_active_ua

@@ -5,7 +5,9 @@ channel settling from enable with the filter in reset
 
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+* the clock, each corner one number (scripts/clock_pwl.py)
+.param period=10u
+.include benches/clock_pwl.spice
 rclk clk_src clk 1k
 ven en_src 0 pulse(0 {vdd} 12u 5n 5n 2 4)
 ren en_src en 1k

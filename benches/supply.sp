@@ -3,15 +3,16 @@ channel supply sensitivity, 2.7 V against 3.6 V
 .include circuits/output_load.spice
 .include circuits/next_stage.spice
 
-.param supply=2.7
 * precharge of the filter, in uV above VCM, set below at the expected output at the corner's temperature
 .param pre_uv=54700
 
-vsup vdd_src 0 {supply}
+vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-vclk clk_src 0 pulse(0 {supply} 5u 5n 5n 4.995u 10u)
+* the clock, each corner one number (scripts/clock_pwl.py)
+.param period=10u
+.include benches/clock_pwl.spice
 rclk clk_src clk 1k
-ven en_src 0 {supply}
+ven en_src 0 {vdd}
 ren en_src en 1k
 vvcm vcm_src 0 0.8
 rvcm vcm_src vcm 1k
@@ -20,7 +21,7 @@ xdut vdd 0 en clk vcm out talus_channel
 xnext out xdut.p1 0 next_stage
 
 * start enabled in the transfer phase, the filter at the expected output
-.ic v(xnext.hold)={0.8 + pre_uv*1e-6} v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0 v(xdut.xphase.seen)={supply}
+.ic v(xnext.hold)={0.8 + pre_uv*1e-6} v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0 v(xdut.xphase.seen)={vdd}
 
 * plates that float with their switches open get 10 TOhm to ground, which leaves the solution alone
 .option rshunt=1e13
@@ -32,7 +33,7 @@ save v(out) v(vcm) v(xdut.p1e)
 * precharged within a few hundred microvolts, the filter needs ten cycles before the extrapolation
 let dvbe_uv = 1.018*179.21*($temp + 273.15)
 foreach level 2.7 3.6
-  alterparam supply = $level
+  alterparam vdd = $level
   alterparam pre_uv = $&dvbe_uv
   reset
   tran 100n 105u 0 100n

@@ -1,6 +1,6 @@
 .subckt talus_channel vdd vss en clk vcm out
 * bias core
-xcore vdd vss en vbe1 vbe2 ibias ptat_core
+xcore vdd vss en vbe1 vbe2 ibias pb pc ptat_core
 
 * filter core with the loop closed
 xfc vdd vss en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core

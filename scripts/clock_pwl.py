@@ -1,4 +1,4 @@
-"""Writes benches/clock_pwl.spice, the clock of the channel benches as a piecewise-linear source.
+"""Writes benches/clock_pwl.spice, the clock of every clocked bench as a piecewise-linear source.
 
 The pulse source that it replaces computes its corners from the delay and the period again each cycle.
 The channel transients that stopped with a time step too small in Q1 stopped at rising edges (155 us and
@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "benches" / "clock_pwl.spice"
 
-# 22 cycles cover the 20.5 periods of the channel transients and the 10.5 of the clock bench at 90 kHz
-CYCLES = 22
+# 82 cycles cover the 81.2 periods of the settle bench, the longest transient that takes this clock
+CYCLES = 82
 EDGE = "5n"
 
 

@@ -20,9 +20,27 @@ def write_transient(path, khz, final, cycles=20, steps=400):
     np.savetxt(path, np.column_stack([time, out, time, vcm, time, p1e]))
 
 
-def write_clocks(folder, finals):
+def write_core(path, khz, slope_p1, slope_p2, cycles=10, steps=2000):
+    """VBE nodes whose difference ramps at a fixed slope through each phase, p1e and p2e alternating."""
+    period = 1e-3 / khz
+    time = np.linspace(0, (cycles + 0.5) * period, (2 * cycles + 1) * steps // 2 + 1)
+    phase = (time - period / 2) % period
+    running = time >= period / 2
+    in_p1 = running & (phase < period / 2 - 8e-9)
+    in_p2 = running & (phase >= period / 2) & (phase < period - 8e-9)
+    p1e = np.where(in_p1, VDD, 0.0)
+    p2e = np.where(in_p2, VDD, 0.0)
+    since = np.where(phase < period / 2, phase, phase - period / 2).clip(max=period / 2 - 8e-9)
+    first_half = phase < period / 2
+    dvbe = 0.0547 + np.where(running, np.where(first_half, slope_p1, slope_p2) * since, 0.0)
+    vbe2 = np.full_like(time, 0.62)
+    np.savetxt(path, np.column_stack([time, vbe2 + dvbe, time, vbe2, time, p1e, time, p2e]))
+
+
+def write_clocks(folder, finals, slopes=(0.0, 0.0)):
     for khz, final in finals.items():
         write_transient(folder / f"clock_{khz}", khz, final)
+        write_core(folder / f"core_{khz}", khz, *slopes)
     return folder
 
 
@@ -64,3 +82,34 @@ def test_missing_or_short_transient_fails(tmp_path, monkeypatch):
     write_transient(tmp_path / "clock_110", 110, 0.0547, cycles=6)
     with pytest.raises(SystemExit):
         clock_post.main()
+
+
+@pytest.mark.parametrize("slope_p1, slope_p2", [(20.0, -5.0), (-5.0, 20.0)])
+def test_core_drift_over_the_last_microsecond(tmp_path, slope_p1, slope_p2):
+    write_core(tmp_path / "core_100", 100, slope_p1, slope_p2)
+    drift = clock_post.core_drift_v(tmp_path / "core_100")
+    assert drift["p1"] == pytest.approx(slope_p1 * 1e-6, rel=5e-3)
+    assert drift["p2"] == pytest.approx(slope_p2 * 1e-6, rel=5e-3)
+
+
+@pytest.mark.parametrize("slopes", [(8.0, -2.0), (-2.0, 8.0)])
+def test_worst_core_drift_in_celsius(tmp_path, monkeypatch, capsys, slopes):
+    write_clocks(tmp_path, {90: 0.0547, 100: 0.0547, 110: 0.0547}, slopes)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    clock_post.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = 8.0 * 1e-6 / conversion.SLOPE_V_PER_K
+    assert float(figures["core_drift_c"]) == pytest.approx(expected, rel=5e-3)
+    assert float(figures["core_drift_p1_100khz_c"]) == pytest.approx(slopes[0] * 1e-6 / conversion.SLOPE_V_PER_K,
+                                                                     rel=5e-3)
+
+
+def test_core_record_without_phases_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 1001)
+    flat = np.zeros_like(time)
+    np.savetxt(tmp_path / "core_100", np.column_stack([time, flat + 0.7, time, flat + 0.64, time, flat, time, flat]))
+    with pytest.raises(ValueError):
+        clock_post.core_drift_v(tmp_path / "core_100")
+    (tmp_path / "core_90").write_text("0 0.7 0 0.64\n")
+    with pytest.raises(ValueError):
+        clock_post.core_drift_v(tmp_path / "core_90")

@@ -48,6 +48,6 @@ def test_corners_rise_in_time():
 
 
 def test_clock_covers_the_longest_transient():
-    # the channel transients run 205 us at 100 kHz, the clock bench 10.5 periods at 90 kHz
+    # the settle bench runs 812 us at 100 kHz, the clock bench 10.5 periods at 90 kHz
     last = evaluate(clock_pwl.corners()[-1][0], 10e-6)
-    assert last > 205e-6 and evaluate(clock_pwl.corners()[-1][0], 1e-3 / 90) > 10.5e-3 / 90
+    assert last > 812e-6 and evaluate(clock_pwl.corners()[-1][0], 1e-3 / 90) > 10.5e-3 / 90
