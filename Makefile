@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/talus.toml
 CORE_CONFIG = signoff/filter_core.toml
+PTAT_CONFIG = signoff/ptat_core.toml
 TEMPS = 0,17.5,35,52.5,70
 # a channel transient takes 145 s alone and 167 s with four side by side, so signoff gets six cores of eight
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
@@ -26,22 +27,29 @@ sim: deps extract
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# filter core layout, never committed
+# layouts of both drawn cores, never committed
 gds: deps
 	$(PYTHON) layout/filter_core.py build/gds/filter_core.gds
+	$(PYTHON) layout/ptat_core.py build/gds/ptat_core.gds
 
-# Magic's netlist of the drawn core, its parallel fingers merged for the channel benches
+# Magic's netlists of the drawn cores, their parallel fingers merged for the benches
 extract: gds
 	$(SIGNOFF) extract $(CORE_CONFIG) filter_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/filter_core.spice build/merged/filter_core.spice
+	$(SIGNOFF) extract -D merged= $(PTAT_CONFIG) ptat_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ptat_core.spice build/merged/ptat_core.spice --npn vbe2=xq2 --no-self-heating
 
-# the project's own LU.b and wide-metal spacing checks on the drawn filter core
+# the project's own LU.b and wide-metal spacing checks on both drawn cores, and the PTAT core's matching
 rules: gds
 	$(PYTHON) scripts/check_lub.py build/gds/filter_core.gds
 	$(PYTHON) scripts/check_wide_spacing.py build/gds/filter_core.gds
+	$(PYTHON) scripts/check_lub.py build/gds/ptat_core.gds
+	$(PYTHON) scripts/check_wide_spacing.py build/gds/ptat_core.gds
+	$(PYTHON) scripts/check_matching.py build/gds/ptat_core.gds
 
 signoff: extract
 	$(SIGNOFF) run -j $(JOBS) $(CORE_CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(PTAT_CONFIG)
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 pending:
@@ -62,9 +70,10 @@ plots: extract
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_waves.py build/signoff/talus.sim.settle/spec/settle/tt doc/channel_tt.png
 
-# doc/filter_core_layout.png from the layout that gds writes
+# doc/filter_core_layout.png and doc/ptat_core_layout.png from the layouts that gds writes
 layout-plot: gds
 	$(PYTHON) scripts/layout_png.py build/gds/filter_core.gds doc/filter_core_layout.png
+	$(PYTHON) scripts/layout_png.py build/gds/ptat_core.gds doc/ptat_core_layout.png
 
 # doc/datasheet_*.png, datasheet_table.rst and datasheet_model.rst from the runs that make signoff left in build/signoff
 DATASHEET_RUN ?= the signoff run in build/signoff

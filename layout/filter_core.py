@@ -168,13 +168,16 @@ class Row:
     def bottom_edge(self):
         return self.y0 - 0.71
 
-    def place(self, top, x0, y0):
+    def place_devices(self, top, x0, y0):
         self.x0, self.y0 = x0, y0
         x = x0
         for device in self.devices:
             top.add(gdstk.Reference(device.cell, (snap(x), snap(y0))))
             self.placed.append((device, x))
             x += device.width + self.gap
+
+    def place(self, top, x0, y0):
+        self.place_devices(top, x0, y0)
         if self.well is not None:
             box(top, NWELL, x0 - 0.62, y0 - 0.62, x0 + self.width + 0.62, y0 + self.height + 0.62)
         box(top, TGO, x0 - 0.7, y0 - 1.2, x0 + self.width + 0.7, y0 + self.height + 0.7)

@@ -11,9 +11,21 @@ fingers with other drain or source areas, stay separate. Drain and source are
 never swapped to merge more, because the kit's model takes its default areas
 when as is zero and a swap would change which branch it takes.
 
+Magic names the units of a parallel npn13G2 array by number (X70, X71, ...), since LVS
+merges them and has no schematic name to give back. With --npn NET=PREFIX the units
+whose collector is NET are named PREFIX followed by a, b, c, ... in the order Magic
+wrote them, which are the schematic's names (xq2a to xq2h on vbe2 in the PTAT core),
+so that a bench can probe the array's summed emitter current. Only the names change.
+
+Magic writes no selft on an npn13G2, so the kit's default (self-heating on) would
+apply to the extracted core while its schematic sets selft=0 on all nine units (the
+design note "Self-heating at zero current"). --no-self-heating writes selft=0 on
+every npn13G2 line, so that the schematic and the extraction simulate the same model.
+
 Parasitic capacitors and every other line are copied unchanged.
 
     python3 scripts/merge_fingers.py build/extracted/filter_core.spice OUT.spice
+    python3 scripts/merge_fingers.py build/extracted/ptat_core.spice OUT.spice --npn vbe2=xq2 --no-self-heating
 """
 import sys
 from pathlib import Path
@@ -53,11 +65,56 @@ def merge(lines):
     return out, sum(counts.values()), len(counts)
 
 
+def name_npn_units(lines, net, prefix):
+    """Name the npn13G2 instances whose collector is net prefix+a, prefix+b, ..."""
+    out = []
+    count = 0
+    for line in lines:
+        fields = line.split()
+        if (len(fields) >= 6 and fields[0].lower().startswith("x")
+                and fields[5].lower() == "npn13g2" and fields[1] == net):
+            if count >= 26:
+                raise SystemExit(f"more than 26 npn13G2 units on {net}")
+            fields[0] = prefix + "abcdefghijklmnopqrstuvwxyz"[count]
+            count += 1
+            line = " ".join(fields) + "\n"
+        out.append(line)
+    if count == 0:
+        raise SystemExit(f"no npn13G2 has its collector on {net}")
+    return out
+
+
+def no_self_heating(lines):
+    """Write selft=0 on every npn13G2 line that does not set selft."""
+    out = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5].lower() == "npn13g2":
+            if any(f.lower().startswith("selft=") for f in fields[6:]):
+                raise SystemExit(f"{fields[0]} already sets selft")
+            line = " ".join(fields + ["selft=0"]) + "\n"
+        out.append(line)
+    return out
+
+
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: merge_fingers.py EXTRACTED.spice OUT.spice")
+    args = sys.argv[1:]
+    npn = None
+    cool = "--no-self-heating" in args
+    if cool:
+        args.remove("--no-self-heating")
+    if len(args) == 4 and args[2] == "--npn" and "=" in args[3]:
+        npn = args[3].split("=", 1)
+        args = args[:2]
+    if len(args) != 2:
+        raise SystemExit("usage: merge_fingers.py EXTRACTED.spice OUT.spice [--npn NET=PREFIX] [--no-self-heating]")
+    sys.argv[1:] = args
     with open(sys.argv[1]) as f:
         lines = f.readlines()
+    if npn:
+        lines = name_npn_units(lines, *npn)
+    if cool:
+        lines = no_self_heating(lines)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise SystemExit(f"{sys.argv[1]}: no .subckt")
     out, fingers, devices = merge(lines)

@@ -37,7 +37,7 @@ EMITTER_RATIO = conversion.EMITTER_RATIO
 Q2_UNITS = "abcdefgh"
 OUTPUT_STEP_V = 0.06
 DEAD_DVBE_V = 0.03
-MIRROR_LIMIT = 1e-3
+BRANCH_LIMIT = 1e-3
 
 # the fixture's unit runs at the Q1 current and at two lower ones down to the Q2 unit current
 FIXTURE_STEPS = (1.0, EMITTER_RATIO ** -0.5, 1.0 / EMITTER_RATIO)
@@ -288,7 +288,7 @@ def operating_points(runner):
             f"ic2_{tag}": q2_sum(path, "ic"),
             f"ib2_{tag}": q2_sum(path, "ib"),
             f"dvbe_{tag}": "v(vbe1) - v(vbe2)",
-            f"mirror_{tag}": "abs(@n.xcore.xm2.nsg13_hv_nmos[ids] / @n.xcore.xm6.nsg13_hv_pmos[ids] - 1)",
+            f"branches_{tag}": f"abs(({q2_sum(path, 'ie')}) / {q1(path, 'ie')} - 1)",
             f"vg_{tag}": "v(vg) - v(vcm)",
             f"out_{tag}": "v(out) - v(vcm)",
         }
@@ -309,8 +309,8 @@ def operating_points(runner):
         point = {key[: -len(tag) - 1]: found[key] for key in names if key.endswith(f"_{tag}")}
         if point["dvbe"] < DEAD_DVBE_V:
             raise RuntimeError(f"the core is not running at {temp_c:g} C (dVBE = {point['dvbe']:.4f} V)")
-        if point["mirror"] > MIRROR_LIMIT:
-            raise RuntimeError(f"the core's branches differ by {point['mirror']:.2%} at {temp_c:g} C")
+        if point["branches"] > BRANCH_LIMIT:
+            raise RuntimeError(f"the core's branches differ by {point['branches']:.2%} at {temp_c:g} C")
         point["a0"] = ota_gain(point["out"], point["vg"], point["out_step"], point["vg_step"])
         points.append(point)
     voltages = {temp_c: core_voltages(log, f"core_nodes_{label(temp_c)}") for temp_c in TEMPS_C}
@@ -410,7 +410,9 @@ def noise_figures(runner, model):
         if abs(point["vout_op"]) > noise_bench.OFFSET_LIMIT_V:
             raise RuntimeError(f"{phase}: V(OUT) - V(VCM) = {point['vout_op'] * 1e3:.2f} mV at the operating point")
     net, _, _, _ = noise_bench.network(points, names, ota, load, sources)
-    capacitances = {f"{name}_f": net.capacitors[name][2] for name in ("c1", "c2", "c")} | {"c_l_f": load[1]}
+    transfer = noise_bench.transfer_capacitances(net)
+    capacitances = {"c1_f": transfer["c1"][0], "c2_f": transfer["c2"][0], "c_f": net.capacitors["c"][2],
+                    "c_l_f": load[1], "c1_wiring_f": transfer["c1"][1], "c2_wiring_f": transfer["c2"][1]}
     return model.noise_inputs(points, names, ota, load, sources, runner.temp_c), capacitances
 
 
@@ -429,7 +431,7 @@ def model_figures(corner, points, channel, joined, units, noise, capacitances):
         "branch_ratio": [core["ie2_a"] / core["ie1_a"] for core in channel],
         "beta_q1": [point["ic1"] / point["ib1"] for point in points],
         "beta_q2": [point["ic2"] / point["ib2"] for point in points],
-        **capacitances,
+        **{key: capacitances[key] for key in ("c1_f", "c2_f", "c_f", "c_l_f")},
         "a0": [point["a0"] for point in points],
         "vos_v": [point["vg"] for point in points],
         "charge_c": charge_at_temps(joined, points, c1, c2),
@@ -573,6 +575,9 @@ def main():
         emit(f"core_dvbe_op_{tag}_mv", points[index]["dvbe"] * 1e3)
         emit(f"fixture_dvbe_{tag}_mv", units[index]["dvbe_v"] * 1e3)
     emit("c1_over_c2", figures["c1_f"] / figures["c2_f"])
+    capacitances = results["noise"][1]
+    emit("c1_wiring_ff", capacitances["c1_wiring_f"] * 1e15)
+    emit("c2_wiring_ff", capacitances["c2_wiring_f"] * 1e15)
 
     print("model terms, in uV of dVBE or OUT")
     for name, contributions in result["terms"].items():
