@@ -49,12 +49,14 @@ def main():
         readings = conversion.nominal_reading_c(np.array(outputs))
         trim = conversion.trim_error_c(conversion.TEMPS_C, readings)
         raw = conversion.raw_error_c(conversion.TEMPS_C, readings)
+        trimmed = conversion.trimmed_readings_c(conversion.TEMPS_C, readings) - np.array(conversion.TEMPS_C)
     except ValueError as error:
         fail(str(error))
 
-    for temp_c, output, reading in zip(conversion.TEMPS_C, outputs, readings):
+    for temp_c, output, reading, error in zip(conversion.TEMPS_C, outputs, readings, trimmed):
         emit(f"out_{label(temp_c)}c_mv", output * 1e3)
         emit(f"reading_{label(temp_c)}c", reading)
+        emit(f"trimmed_error_{label(temp_c)}c", error)
     emit("precharge_residue_uv", max(abs(r) for r in residues) * 1e6)
     emit("raw_error_c", raw)
     emit("trim_error_c", abs(trim))

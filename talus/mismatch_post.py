@@ -1,6 +1,7 @@
 import numpy as np
 
 from talus import conversion, wrdata
+from talus.channel_post import label
 from talus.figures import emit, fail
 
 
@@ -15,11 +16,14 @@ def main():
         outputs = delta_vbe + 2.0 * offset
         readings = conversion.nominal_reading_c(outputs)
         trim = conversion.trim_error_c(temps, readings)
+        trimmed = conversion.trimmed_readings_c(temps, readings) - temps
     except ValueError as error:
         fail(str(error))
     emit("offset_max_uv", np.max(np.abs(offset)) * 1e6)
     emit("raw_error_c", conversion.raw_error_c(temps, readings))
     emit("trim_error_c", abs(trim))
+    for temp_c, error in zip(conversion.TEMPS_C, trimmed):
+        emit(f"trimmed_error_{label(temp_c)}c", error)
 
 
 if __name__ == "__main__":

@@ -21,6 +21,12 @@ CLOCK_HZ = 100e3
 FLICKER_START_HZ = 0.1
 INJECTION_HZ = 1e5
 LOAD_BAND = "dec 5 1meg 1g"
+DEAD_DVBE_V = 0.03
+BRANCH_LIMIT = 1e-3
+
+# emitter currents of Q1 and of the eight Q2 units, whose names survive extraction
+Q1_IE = "@q.xcore.xq1.qnpn13g2[ie]"
+Q2_IE = " + ".join(f"@q.xcore.xq2{unit}.qnpn13g2[ie]" for unit in "abcdefgh")
 
 # plates inside the sampling network, by instance and net
 PLATES = {"c1t": ("xsc", "c1t"), "c1b": ("xsc", "c1b"), "c2t": ("xsc", "c2t"), "c2b": ("xsc", "c2b")}
@@ -36,6 +42,21 @@ SWITCHES = {
 
 # the MIM groups that the rows inspect, by their plates (top plate first)
 MIM_GROUPS = {("c1t", "c1b"): "c1", ("c2t", "c2b"): "c2", ("vg", "out"): "c", ("hold", "0"): "csample"}
+
+# plates by their part in the charge transfer: the summing side sits at VCM in P1 and at VG in P2, while
+# C1's input plate moves from VBE1 to VBE2 and C2's output plate from VCM to OUT
+SUMMING_NETS = ("c1t", "c2t", "vg")
+TRANSFER_PLATES = {"c1": "c1b", "c2": "c2b"}
+
+# terms of the inspection by the part of the channel that makes them, for the printed budget
+BUDGET_GROUPS = {
+    "vbe": ("vbe1_branch", "vbe2_branch"),
+    "ota": ("ota_p1", "ota_p2"),
+    "vcm": ("vcm_source", "vcm_path_p1", "vcm_path_p2"),
+    "switch": ("s3", "s4", "s5", "s6", "s7", "s8", "sampler"),
+    "mim": ("r_c1", "r_c2", "r_c", "r_csample"),
+    "load": ("r_load", "load_path"),
+}
 
 # noise runs refer to this isolated source, so no bench source needs an ac value
 REFERENCE = "vnref nref 0 dc 0 ac 1\nrnref nref 0 1k\n"
@@ -55,7 +76,7 @@ PHASE_LEVELS = {
 # the released sampler leaves its plate on an off switch alone, and the operating point falls back to a
 # transient one, so a noiseless 1 Tohm resistor holds the plate at VCM, as a held sample would sit; with
 # 2 pF it is open above 0.1 Hz
-FILTER = f"""xcore vdd 0 en vbe1 vbe2 ibias ptat_core
+FILTER = f"""xcore vdd 0 en vbe1 vbe2 ibias pb pc ptat_core
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
 xload out vdd output_load
 xnext out p1 0 next_stage
@@ -128,6 +149,16 @@ print onoise_total"""
             raise RuntimeError(f"{device} on a capacitor gives {ratio:.3f} kT/C in .noise")
 
 
+def check_core(dvbe, branch_ratio, node):
+    """The core runs, and its two branches carry one current, as they do at equilibrium and not while a
+    gate line still charges."""
+    if not dvbe >= DEAD_DVBE_V:
+        raise RuntimeError(f"the core is not running at the operating point (dVBE = {dvbe:.4f} V)")
+    if not abs(branch_ratio - 1) <= BRANCH_LIMIT:
+        raise RuntimeError(f"the core is not at equilibrium at the operating point of {node}: "
+                           f"its branches differ by {abs(branch_ratio - 1):.2%}")
+
+
 def vbe_sources(runner):
     """Source resistance and noise temperature of each VBE node, read while its own switch is open.
 
@@ -137,20 +168,14 @@ def vbe_sources(runner):
     sides = {"vbe1": "p2", "vbe2": "p1"}
     for node, phase in sides.items():
         body = SUPPLIES + held(phase) + FILTER + f"iinj 0 {node} dc 0 ac 0\n"
-        # the mirror and the pair carry one current at equilibrium, and not while a gate line still charges
         lines = ["op", "let dvbe = v(vbe1) - v(vbe2)", "print dvbe",
-                 "let branch_mismatch = abs(@n.xcore.xm2.nsg13_hv_nmos[ids] / @n.xcore.xm6.nsg13_hv_pmos[ids] - 1)",
-                 "print branch_mismatch",
+                 f"let branch_ratio = ({Q2_IE}) / {Q1_IE}", "print branch_ratio",
                  f"noise v({node}) vnref {SOURCE_BAND}", "setplot noise1",
                  f"wrdata source_sv_{node} onoise_spectrum", "setplot const",
                  "alter iinj ac = 1", f"ac {SOURCE_BAND}", f"wrdata source_z_{node} real(v({node}))"]
         log = runner.run(f"noise_source_{node}", body, "\n".join(lines))
-        found = values(log, ["dvbe", "branch_mismatch"])
-        if found["dvbe"] < 0.03:
-            raise RuntimeError(f"the core is not running at the operating point (dVBE = {found['dvbe']:.4f} V)")
-        if found["branch_mismatch"] > 1e-3:
-            raise RuntimeError(f"the core is not at equilibrium at the operating point of {node}: "
-                               f"its branches differ by {found['branch_mismatch']:.2%}")
+        found = values(log, ["dvbe", "branch_ratio"])
+        check_core(found["dvbe"], found["branch_ratio"], node)
     kt4 = 4 * conversion.BOLTZMANN * (runner.temp_c + KELVIN)
     sources = {}
     for node in ("vbe1", "vbe2"):
@@ -296,6 +321,36 @@ def capacitor_groups(point, names):
     return groups
 
 
+def transfer_capacitances(net):
+    """C1 and C2 as the charge transfer sees them, with the wiring capacitance on their moving plates.
+
+    A wiring capacitor from C1's input plate to any summing-side net carries ΔVBE's charge to VG exactly as
+    C1 does, and one from C2's output plate carries OUT's charge as C2 does, so each adds to its MIM group.
+    Returns {name: (total, wiring)} in farads."""
+    found = {}
+    for name, plate in TRANSFER_PLATES.items():
+        wiring = 0.0
+        for capacitor, (a, b, farads) in net.capacitors.items():
+            if capacitor in MIM_GROUPS.values():
+                continue
+            if (a == plate and b in SUMMING_NETS) or (b == plate and a in SUMMING_NETS):
+                wiring += farads
+        found[name] = (net.capacitors[name][2] + wiring, wiring)
+    return found
+
+
+def budget(terms):
+    """Variance of the estimate by group of terms; a term that belongs to no group fails."""
+    known = {name for members in BUDGET_GROUPS.values() for name in members}
+    unknown = sorted(set(terms) - known)
+    if unknown:
+        raise ValueError(f"terms {unknown} belong to no group of the budget")
+    bad = [name for name, value in terms.items() if not (math.isfinite(value) and value >= 0)]
+    if bad:
+        raise ValueError(f"terms {bad} are not a finite variance")
+    return {group: sum(terms.get(name, 0.0) for name in members) for group, members in BUDGET_GROUPS.items()}
+
+
 def worst_error(errors):
     """The capacitor whose .noise misses its estimate most, either way, and that miss in percent."""
     if not errors:
@@ -405,9 +460,14 @@ def main():
     direct = sum(direct_terms.values())
     total = sampled + direct
 
+    checked = {"p1": ("c1", "c2", "csample"), "p2": ("c1", "c2")}
+    try:
+        budgets = {(cap, phase): budget(net.terms(cap, phase, temp_k)) for phase, caps in checked.items() for cap in caps}
+    except ValueError as error:
+        fail(str(error))
+
     # white .noise against the estimate, in variance; the sampler's own switch and resistor belong to the next stage
     worst = {}
-    checked = {"p1": ("c1", "c2", "csample"), "p2": ("c1", "c2")}
     for phase, capacitors in checked.items():
         errors = {}
         for cap in capacitors:
@@ -424,6 +484,7 @@ def main():
 
     print("estimate: clocked noise from the extended Bode theorem, checked against .noise with the switches held")
     emit("netlist_flat", int(names.flat))
+    emit("temp_c", runner.temp_c)
     emit("vout_op_mv", points["p1"]["vout_op"] * 1e3)
     emit("gm_us", ota[0] * 1e6)
     emit("gamma", ota[1])
@@ -453,6 +514,10 @@ def main():
     emit("noise_uv_est", math.sqrt(total) * 1e6)
     emit("sampled_kt_over_c", sampled / (kt / c_integrating))
     emit("direct_kt_over_c", direct / (kt / c_integrating))
+    print("budget: the estimate of each capacitor by the part of the channel whose noise it is")
+    for (cap, phase), groups in budgets.items():
+        for group, variance in groups.items():
+            emit(f"{cap}_{phase}_{group}_uv_est", math.sqrt(variance) * 1e6)
     print("wide band: .noise at OUT in P1 to 10 GHz, above the sampler's band; flicker at OUT over the filter's band")
     emit("out_p1_noise_uv", math.sqrt(out_white + out_low) * 1e6)
     emit("filter_band_hz", band_hz)

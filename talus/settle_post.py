@@ -20,6 +20,11 @@ def main():
     emit("final_mv", final * 1e3)
     emit("samples", len(samples))
     emit("settle_us", settle_s * 1e6)
+    print("curve: each P1 sample, its time from the rise of EN, OUT - VCM and its distance from the settled value")
+    for index, (edge, sample) in enumerate(zip(edges, samples)):
+        emit(f"sample_us_{index}", (edge - start[0]) * 1e6, 9)
+        emit(f"sample_mv_{index}", sample * 1e3, 9)
+        emit(f"distance_c_{index}", abs(sample - final) / conversion.SLOPE_V_PER_K, 9)
 
 
 if __name__ == "__main__":

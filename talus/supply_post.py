@@ -15,6 +15,8 @@ def main():
     shift = (high - low) / conversion.SLOPE_V_PER_K
     emit("out_low_mv", low * 1e3)
     emit("out_high_mv", high * 1e3)
+    emit("reading_low_c", conversion.nominal_reading_c(low)[0])
+    emit("reading_high_c", conversion.nominal_reading_c(high)[0])
     emit("shift_c", shift)
     emit("sensitivity_c_per_v", abs(shift) / (SUPPLIES_V[1] - SUPPLIES_V[0]))
 
