@@ -17,7 +17,7 @@ rp2 p2 0 1k
 rp2e p2e 0 1k
 rrst rst 0 1k
 
-xcore vdd 0 en vbe1 vbe2 ibias ptat_core
+xcore vdd 0 en vbe1 vbe2 ibias pb pc ptat_core
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
 xload out vdd output_load
 xnext out p1 0 next_stage
@@ -27,12 +27,17 @@ lfb out vg 1e9
 
 .control
 set num_threads=1
-foreach celsius 0 17.5 35 52.5 70
-  option temp=$celsius
-  op
-  let dvbe_uv = (v(vbe1) - v(vbe2))*1e6
-  let offset_uv = (v(out) - v(vcm))*1e6
-  echo "$celsius $&dvbe_uv $&offset_uv" >> mismatch.dat
+* a temperature sweep starts each point from the last, so no sample jumps to another operating point of the self-biased core
+dc temp 0 70 17.5
+let dvbe_uv = (v(vbe1) - v(vbe2))*1e6
+let offset_uv = (v(out) - v(vcm))*1e6
+let k = 0
+while k < length(dvbe_uv)
+  let celsius = 17.5*k
+  let dvbe_k = dvbe_uv[k]
+  let offset_k = offset_uv[k]
+  echo "$&celsius $&dvbe_k $&offset_k" >> mismatch.dat
+  let k = k + 1
 end
 .endc
 .end
