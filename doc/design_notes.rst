@@ -9,6 +9,9 @@ PTAT core
 Self-heating at zero current
    With the npn13G2 self-heating network on (selft = 1) the thermal node went to NaN at zero current and the first operating point of the core bench failed at every corner. The core dissipates about 2 µW, a rise of a few mK, so self-heating is turned off on the nine bipolar instances.
 
+Self-heating on the extracted core
+   Magic writes the npn13G2 units with no selft, so the extracted core first ran with the kit's default, self-heating on, while its schematic has it off. The channel bench at tt then read OUT − VCM 49 µV lower at 0 C and 56 µV lower at 70 C than with self-heating off (50.003 against 50.052 mV, 63.559 against 63.615 mV), 0.27 to 0.31 C before trim, and 0.2034 C against 0.2017 C after it. At the 6 µA core Q1 dissipates about 4 µW against a kit thermal resistance near 11 K/mW, so Q1 runs about 0.05 K warmer than the Q2 units, which is a larger rise than the note above gives for the first core. No operating point failed with it on. scripts/merge_fingers.py now writes selft=0 on the extracted units, as on the schematic and on the model bench's npn fixture, so that the extraction, the schematic and the model simulate the same device; the offset that self-heating would add is nearly constant over 0 to 70 C and is taken out by the two-point trim, as the 0.002 C above shows.
+
 Cascode headroom at fast_hot
    The first sizing left the mirror cascodes 0.14 V beyond saturation at fast_hot and 2.7 V. The mirror devices moved to gm/ID 6 and the drop across the cascode bias resistor fell from 0.33 V to 0.25 V, giving at least 0.20 V at every corner.
 
@@ -34,6 +37,8 @@ Reading follows the clock period
    With the clock changed and nothing else, the settled output at tt read 54.769 mV at 90 kHz, 54.698 mV at 100 kHz and 54.620 mV at 110 kHz, and the clock bench (20 cycles at each clock) gave shifts of 0.43 C at tt, 0.61 C at slow_cold and 0.35 C at fast_hot. Waveforms of the last cycles at tt show the core's loop still recovering at the end of every phase. C1 pulls VBE1 down by 45 mV at the start of P1 and lifts VBE2 by 33 mV at the start of P2. With 15 pF and 5 pF on the mirror's gate lines, the mirror current fell from 2.90 to 2.77 µA after the P1 edge and had come back only to 2.87 µA when P1 ended, and the gate-line capacitors returned their recovery current through R, so Q2 carried 36 nA (1.2 %) more than Q1 at the end of P1. Of the 78 µV that the output moved between 100 and 110 kHz, 68 µV was in VBE1 − VBE2 at the two sample instants, while OUT moved less than 3 µV over the last microsecond of P1. The OTA is settled, and the node that does not settle is the core's loop.
 
    Three attempts on the row are recorded. With the gate-line decoupling removed, the loop recovers within 3 µs, the two branch currents agree within 0.3 nA at the end of each phase at tt, and the clock bench reads 0.016 C at tt, 0.085 C at slow_cold and 0.025 C at fast_hot, with the supply row at 0.138 C/V at tt. The decoupling also keeps the mirror's noise off the VBE nodes, though: the noise at 70 C rose to 0.093 to 0.096 C and bode_phase1 to 18.0 to 20.4 %, a miss of a binding row that was met, at slow_cold. With 3 pF and 1 pF on the gate lines, bode_phase1 read 8.3 % at slow_cold, and the 100 kHz clock run there stopped with a time step too small, so no shift was measured. With 5 pF on the NMOS gate line alone, bode_phase1 read 13 % and the reading moved by 0.51 C at slow_cold for 10 % of clock, because the capacitor slows the same loop. Every capacitor that filters the mirror's noise sits inside the loop that must recover within a phase, so the decoupling is kept and the clock row stands in signoff/pending. A diagnostic run at slow_cold without the decoupling and with an ideal current source in place of IBIAS (not a bench) gave a larger shift, so the IBIAS dips are not the cause of what is left there. A fourth attempt doubled the branch current (R of 9.5 kΩ, 5.9 µA a branch at tt), doubled the widths of the NMOS pair, the mirror and its cascodes, kept IBIAS at 1.5 µA, and cut the gate-line capacitors to about 1.9 pF and 0.6 pF. The mirror pole and the poles of the VBE nodes then move up together, so the loop recovers within a phase while the VBE nodes' noise temperature stays near that of the decoupled core. The clock bench read 0.016 C at tt, 0.063 C at slow_cold and 0.008 C at fast_hot, the noise 0.0895, 0.0882 and 0.0911 C, bode_phase1 4.8, 6.9 and 2.6 %, the supply row 0.165, 0.204 and 0.140 C/V, idd 31.0 µA at tt, and the channel bench 0.202 C at tt and 0.198 C at slow_cold. At fast_hot the channel transient at 52.5 C stopped at 155 µs with a time step too small in Q1, so the error row had no value there, and the attempt was not kept. With the same current and 3.75 pF and 1.25 pF on the gate lines, the clock bench read 0.103 C at slow_cold.
+
+   The fourth attempt was taken up again once every transient bench had the piecewise-linear clock (note "Channel transients stopping after a clock edge"), on the drawn core (R of 9.6 kΩ, 5.9 µA a branch at tt, 1.9 pF and 0.6 pF on the gate lines) with both cores extracted. The clock bench read 0.017 C at tt, 0.066 C at slow_cold and 0.007 C at fast_hot, so the row is met at every corner, and every channel transient, fast_hot included, ran to the end (`signoff sim signoff/talus.toml clock` and `channel`, one corner each). Over the last microsecond of P2 in the last cycle at 110 kHz, VBE1 − VBE2 still moved by 0.050 C at tt and 0.101 C at slow_cold (core_drift_c), so the loop is not fully settled at slow_cold, but what it moves by is now mostly common to the three clock periods. The architecture gives the core 0.05 C of the row, which slow_cold misses by 0.016 C. Two more attempts shortened the gate-line capacitors with the layout redrawn to match (not kept): 1.3 pF and 0.4 pF read 0.063 C at slow_cold with the noise at 0.0916 C at fast_hot, and 0.65 pF and 0.2 pF read 0.064 C with the noise at 0.0924 C, over its budget of 0.092 C. The capacitors no longer set the slow_cold shift, and the core's budget stays in signoff/pending with its best figure.
 
 Filter core and OTA
 -------------------
@@ -62,8 +67,13 @@ Mismatch draws across a reset
 Supply coefficient on the extracted core
    On the extracted filter core the supply bench reads 0.297 C/V at tt, 0.411 C/V at slow_cold and 0.218 C/V at fast_hot, against 0.012 C/V at tt on the first schematic with its estimated wire loads. The same bench on the schematic without wire loads reads −0.397 C/V at tt, so the coefficient moves by about 110 µV/V at OUT between two sets of parasitics and is set by how the early switches' charge divides at the top plates. The read point does not enter: read between 5 ns and 1 µs ahead of the fall of P1E, the tt figure stays at 0.297 C/V. The top-plate dummies were scaled once up and once down on the extracted core (D1 and D2 to 0.9 and 1.5 µm, then to 0.42 and 0.7 µm): the larger pair read 0.785 C/V at tt, and the smaller pair 0.666 C/V at slow_cold and 0.556 C/V at fast_hot while its tt run stopped with a time step too small in Q1. Neither was kept, and the dummies stay at 0.6 and 1 µm.
 
+   With the 6 µA core drawn and both cores extracted, the supply bench reads 0.162 C/V at tt, 0.202 C/V at slow_cold and 0.136 C/V at fast_hot (one run a corner), within the architecture's 0.25 C/V at every corner. The dummies and the read point are as above; the core's branch current, its widths and its extraction changed between the two sets of figures, and which of these moved the coefficient was not measured.
+
 Layout
 ------
+
+Faults on the drawn core
+   The short-emitter and dead start-up patches now edit layout/ptat_core.py with the schematic, and their build step (make extract) draws and extracts the faulted copy. Read once in such copies: with the short emitter, the merged extraction holds xq2h with its emitter on a net of its own, e2h, with 0.90 fF to VBE2 and 0.52 fF to VSS, and the other eight units on VSS; with the dead start-up leg, the 0.3/4 µm start-up device has its gate on enb (pb, enb, vss), where the working extraction has it on s. Both faulted extractions match their own patched schematics.
 
 Rows placed over their own channels
    The first channel router counted a channel's tracks from pins that were already placed, so the row below each channel had no tracks and was drawn over them. Most amplifier nets merged, and LVS reported VDD with VSS, EN, VCM, IBIAS, OUT and VG on the substrate net, with 31 M1.b errors. The track count now comes from each row's device list before placement.
@@ -76,6 +86,12 @@ Loop bench on the extracted core
 
 Benches and measurement
 -----------------------
+
+Q2 units unnamed in the extraction
+   The core bench and the noise bench read the branch ratio from the emitter currents of xq1 and xq2a to xq2h. Magic's extraction keeps Q1's name but writes the eight parallel Q2 units as X70 to X77, so the core bench stopped on a missing vector. scripts/merge_fingers.py now names the npn13G2 units whose collector is VBE2 xq2a to xq2h in the order Magic wrote them; only their sum is read. The PTAT core's own configuration signs off on the same merged netlist through its extracted key, which make extract leaves empty while it extracts.
+
+Mismatch samples on another operating point
+   With both cores extracted, the mismatch bench's operating point at 52.5 C landed on a state with 195 mV of ΔVBE and 1.97 V at OUT in one sample at tt (20,340 C after trim) and at slow_cold, and failed outright in one sample at fast_hot, while the same samples read normally at the other four temperatures. Each temperature was a fresh operating point of the self-biased core, found by gmin stepping. The bench now sweeps the temperature in one DC analysis, so each point starts from the last, and all 30 samples read 0.151 to 0.230 C at tt.
 
 Transient time spent at the edges
    One 20-cycle channel transient at tt and 35 C took 150 s alone on one core: 42,731 time points, 2,117 a cycle, of which 1,211 were steps under 0.1 ns within the first 100 ns after the two clock edges and 200 were 20 ns steps set by the tran step in the quiet part. A run with ngspice's resource report gave 3.2 Newton iterations a point, 24 % of the points rejected, and 85 % of the time in device evaluation, so the cost follows the 164 PSP devices, which with their internal nodes make 1,332 unknowns. The step ceiling was raised to 100 ns and the truncation tolerance to trtol = 15, and the nine load devices became one nine-finger device: the same transient took about 95 s with 27,043 points, and its settled output moved by 1.5 µV at tt and 35 C and by 0.8 µV at slow_cold and 0 C. The trapezoidal method was twice as fast with 0.1 µV of change at tt and fast_hot, but stopped with a time step too small in Q1 at slow_cold and 0 C, and with xmu = 0.3 it ran but moved the output by 8 µV. A relative tolerance of 2e-4 or 3e-4 stopped likewise in Q1. chgtol = 1e-16 gave 12 % fewer points but only 3 % less time, and KLU 6 % less time, so neither was kept. trtol = 15 then stopped with a time step too small in Q1 in three runs (the supply bench at tt with smaller top-plate dummies, the clock bench at tt at 110 kHz, and the core bench with the dead start-up leg at slow_cold), and trtol = 10 ran all three to the end, so trtol = 10 is kept at about 10 % more time. Eight such transients side by side took about twice as long each as three or four. On the extracted filter core the transient takes 145 s alone and 167 s with four side by side.
@@ -96,7 +112,7 @@ Model bench on two cores
    The fault check reruns the model bench at each corner on two cores. With loaded runs at 17.5, 35 and 52.5 C and joined runs at all five temperatures it used 7.2 CPU-minutes at tt and took 3 min 42 s on two cores, against 4 minutes. Those runs gave, at tt, branch ratios within 3.5 ppm of the straight line between 0 and 70 C (12 ppm at slow_cold, the faulted run), branch currents within 0.05 % of it, and switch charges within 0.0057 fC (0.3 µV at OUT). The bench now takes the loaded core and the joined output at 0 and 70 C only, from the two reference transients and two joined runs, and takes the three temperatures between on the straight line. model_error_c compares the readings at 0 and 70 C, where nothing is interpolated. It then used 5.0 to 5.4 CPU-minutes a corner.
 
 Model above the transistors at slow_cold
-   In the CI run of commit 9f3247f the model read 0.024 C above the transistors at tt and 0.016 C at fast_hot, but 0.100 C (0 C) and 0.143 C (70 C) above them at slow_cold, 18 to 26 µV at OUT. At every corner the npn fixture, biased at the branch currents read at the sampling instants, gives the same ΔVBE as VBE1 − VBE2 of the core at those instants to 0.1 µV (49.4004 mV at slow_cold and 0 C), so the difference lies between the VBE nodes at those instants and OUT: the OTA's gain and offset, the switch charge, and how C1 takes its charge from nodes that are still moving. slow_cold is also where the clock row is worst (0.61 C for 10 % of clock), which points to the last of these, but that was not measured. The row is met with 0.36 C to spare.
+   In the CI run of commit 9f3247f the model read 0.024 C above the transistors at tt and 0.016 C at fast_hot, but 0.100 C (0 C) and 0.143 C (70 C) above them at slow_cold. With the 6 µA core and both cores extracted the model bench read 0.068 and 0.089 C at tt, 0.102 and 0.127 C at slow_cold (18.2 and 22.8 µV at OUT) and 0.095 C at fast_hot. Copies of the model bench's own channel decks at slow_cold, with probes added, split OUT − VCM at the read into the voltage that C1 carries across its two edges, VG − VCM at the end of P2 and at the read, the drift of VCM, and the rest, and compared each with the joined-input run. The four wiring capacitors of the extraction between the plates of C1 and C2 (28.3 fF across C1, 29.4 fF across C2, 5.0 fF from C1's lower plate to C2's upper one and 11.7 fF from C1's upper plate to C2's lower one) made the rest: they raise C1 by 33 fF and C2 by 41 fF, a ratio 351 ppm below one at slow_cold, which the model, taking C1 and C2 from the MIM units alone, did not carry. Removing only those four capacitors from the probe decks raised OUT by 17.64 µV at 0 C and 22.36 µV at 70 C, against 17.58 and 22.35 µV from the capacitances, and left the model 0.61 and 0.41 µV above the transistors. The other candidates were measured small or cancelling at slow_cold: the VBE nodes moving under C1 (−3.1 µV), VG at the end of P2 and at the read (+13.4 and −9.3 µV, with the model's finite-gain term −2.2 µV) and VCM (0.2 µV). The model now takes C1 and C2 as the charge transfer sees them, each MIM group with the wiring capacitance from its moving plate to the summing side (talus.noise_bench.transfer_capacitances), 35.8 fF for C1 and 43.7 fF for C2, and the model bench then read 0.002 C at slow_cold, −0.042 and −0.051 C at tt and −0.054 and −0.060 C at fast_hot (0 and 70 C). At tt and 0 C the probe decks without the four capacitors put the model 7.3 µV (0.041 C) below the transistors, from C1's charge taken while the VBE nodes move (−4.1 µV), VG at the end of P2 (+3.7 µV) and at the read (−5.3 µV) against the held offset, and the finite-gain term (−2.2 µV); the model takes the OTA's offset from a held operating point, so it does not carry VG's settling within the phase. fast_hot was not probed. The row is met with 0.44 C to spare.
 
 Supply and clock benches from a precharge at the corner's temperature
    The supply and clock benches precharge the filter at the expected output at the corner's own temperature and extrapolate after ten cycles. At the three corners the supply figure then moved by less than 0.001 C/V from the 20-cycle runs (0.2975, 0.4109 and 0.2187 C/V against 0.2972, 0.4108 and 0.2182 C/V).

@@ -84,6 +84,11 @@ def test_delta_vbe_hand_value():
     assert sum(terms.values()) == pytest.approx(54.7254e-3 + 73.566e-6, rel=1e-5)
     assert terms["beta"] == terms["branch_ratio"] == terms["unit_ratio"] == 0.0
 
+    # the 6 uA core: 5.9 uA and RE 31 ohm give about 160 uV, not the 74 uV of the 3 uA core
+    terms = model.delta_vbe_terms(300.0, 1.018, 31.0, 1.0, 5.9e-6, 1.0, 500.0, 500.0)
+    assert terms["re"] == pytest.approx(0.875 * 5.9e-6 * 31.0, rel=1e-12)
+    assert 159e-6 < terms["re"] < 161e-6
+
 
 def test_delta_vbe_signs():
     vt = conversion.BOLTZMANN * 300.0 / conversion.CHARGE
