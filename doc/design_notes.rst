@@ -106,7 +106,7 @@ Channel transients stopping after a clock edge
    In the CI run of commit d9ed1d4 the channel bench at fast_hot stopped at 52.5 C, 155 µs, with a time step too small in Q1, and the same bench outside CI stopped at the same point (`signoff sim signoff/talus.toml channel --corner fast_hot`, and channel_point at 52.5 C). With Newton's current tolerance raised to 10 pA (abstol = 1e-11) that run went through and moved the trimmed error by less than 0.001 C at tt and slow_cold, but the fast_hot bench then stopped at 70 C, 175 µs, and the model bench's 0 C transient at tt at 155 µs, so it was not kept. Every such stop came at the first step after a rising clock edge. Written with 17 digits, the last time point accepted before the stop at 155 µs was 1.5499999999999997e-04: the pulse source computes its corners from its delay and period each cycle. The channel decks now take the clock from benches/clock_pwl.spice, a piecewise-linear source with the same corners, each one number evaluated once from the period (scripts/clock_pwl.py, with a test that its corners are the pulse's at 90, 100 and 110 kHz). The 52.5 C run at fast_hot then ran to the end. The time-step control of ngspice at these edges was not traced in its source, so that the pulse's arithmetic is the cause is not shown. In the CI run of commit 9f3247f every channel, clock and model transient ran to the end at all three corners, the trimmed error read 0.19686, 0.19097 and 0.19967 C, against 0.19683 and 0.19091 C with the pulse clock at tt and slow_cold outside CI, and the fast_hot row has its first figure since the merged extraction.
 
 Open emitter stopping the model bench
-   With the short-emitter fault planted, the model bench at slow_cold stopped in the CI run of commit d9ed1d4: the operating point of the 70 C channel run failed gmin and source stepping, and ngspice's transient fallback put VBE2 above VBE1 (0.632 against 0.589 V), which the bench refuses. The fault check counted an error, not a failed row. A plain operating point of the same deck converges, but at tt the plain operating point of the working channel failed at 35 C. The bench now runs its held operating points first (a few seconds) and starts each channel run's core from their voltages at the same temperature through .nodeset. The faulted bench then read model_error_c = 22.9 C at slow_cold, and the working one 0.0237 C at tt against 0.0238 C before (`signoff sim signoff/talus.toml model`, one corner each).
+   With the short-emitter fault planted, the model bench at slow_cold stopped in the CI run of commit d9ed1d4: the operating point of the 70 C channel run failed gmin and source stepping, and ngspice's transient fallback put VBE2 above VBE1 (0.632 against 0.589 V), which the bench refuses. The fault check counted an error, not a failed row. A plain operating point of the same deck converges, but at tt the plain operating point of the working channel failed at 35 C. The bench now runs its held operating points first (a few seconds) and starts each channel run's core from their voltages at the same temperature through .nodeset. The faulted bench then read model_error_c = 22.9 C at slow_cold, and the working one 0.0237 C at tt against 0.0238 C before (`signoff sim signoff/talus.toml model`, one corner each). With the drawn core, the timed CI run of commit 9fe1563 found the faulted held operating points failing in turn: gmin and source stepping failed at 35 C at slow_cold, and the transient fallback stopped at fast_hot, so the fault check again counted errors. The held operating points now run one temperature a deck, each started from the core voltages of the temperature before through .nodeset. In a faulted copy the bench then read 22.75 C at slow_cold and 22.66 C at fast_hot, and the working bench's figures moved by less than 0.00001 C at all three corners.
 
 Model bench on two cores
    The fault check reruns the model bench at each corner on two cores. With loaded runs at 17.5, 35 and 52.5 C and joined runs at all five temperatures it used 7.2 CPU-minutes at tt and took 3 min 42 s on two cores, against 4 minutes. Those runs gave, at tt, branch ratios within 3.5 ppm of the straight line between 0 and 70 C (12 ppm at slow_cold, the faulted run), branch currents within 0.05 % of it, and switch charges within 0.0057 fC (0.3 µV at OUT). The bench now takes the loaded core and the joined output at 0 and 70 C only, from the two reference transients and two joined runs, and takes the three temperatures between on the straight line. model_error_c compares the readings at 0 and 70 C, where nothing is interpolated. It then used 5.0 to 5.4 CPU-minutes a corner.

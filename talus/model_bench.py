@@ -133,13 +133,13 @@ def core_voltages(log, marker):
     return nodes
 
 
-def nodeset(voltages):
+def nodeset(voltages, path=CHANNEL_PATH):
     """A .nodeset line that starts the channel's core from the held operating point's core voltages.
 
     With the filter held at its precharge by .ic, the channel deck's operating point can fail (with one Q2
     emitter left open, at slow_cold and 70 C), and ngspice then falls back to a transient one that starts
     the core from a wrong state. The voltages are only the starting guess of Newton's method."""
-    return ".nodeset " + " ".join(f"v({CHANNEL_PATH}{node})={volts:.10g}" for node, volts in sorted(voltages.items()))
+    return ".nodeset " + " ".join(f"v({path}{node})={volts:.10g}" for node, volts in sorted(voltages.items()))
 
 
 def channel_run(runner, name, stop_s):
@@ -277,7 +277,10 @@ def operating_points(runner):
         raise RuntimeError("the noise bench's filter holds no inductor from OUT to VG")
     body = noise_bench.SUPPLIES + noise_bench.held("p2") + filter_text
     path = "xcore."
-    lines, names = [], []
+    # one run a temperature, each starting from the last one's core, since a fresh operating point at a
+    # later temperature can fail gmin and source stepping (with one Q2 emitter left open, at 35 C)
+    found, voltages, names = {}, {}, []
+    start = ""
     for temp_c in TEMPS_C:
         tag = label(temp_c)
         exprs = {
@@ -294,14 +297,16 @@ def operating_points(runner):
         }
         stepped = {f"vg_step_{tag}": "v(vg) - v(vcm)", f"out_step_{tag}": "v(out) - v(vcm)"}
         # tf is the kit's only temper expression and no operating point sees it, so option temp serves here
-        lines += [f"option temp={temp_c:g}", "alter vstep dc = 0", "op", f"echo core_nodes_{tag}", "print all",
-                  f"echo {CORE_END}"]
+        lines = [f"option temp={temp_c:g}", "alter vstep dc = 0", "op", f"echo core_nodes_{tag}", "print all",
+                 f"echo {CORE_END}"]
         lines += [f"let {key} = {expr}\nprint {key}" for key, expr in exprs.items()]
         lines += [f"alter vstep dc = {OUTPUT_STEP_V}", "op"]
         lines += [f"let {key} = {expr}\nprint {key}" for key, expr in stepped.items()]
+        log = runner.run(f"model_op_{tag}", body + start, "\n".join(lines))
+        found |= values(log, list(exprs) + list(stepped))
         names += list(exprs) + list(stepped)
-    log = runner.run("model_op", body, "\n".join(lines))
-    found = values(log, names)
+        voltages[temp_c] = core_voltages(log, f"core_nodes_{tag}")
+        start = "\n" + nodeset(voltages[temp_c], path="") + "\n"
 
     points = []
     for temp_c in TEMPS_C:
@@ -313,7 +318,6 @@ def operating_points(runner):
             raise RuntimeError(f"the core's branches differ by {point['branches']:.2%} at {temp_c:g} C")
         point["a0"] = ota_gain(point["out"], point["vg"], point["out_step"], point["vg_step"])
         points.append(point)
-    voltages = {temp_c: core_voltages(log, f"core_nodes_{label(temp_c)}") for temp_c in TEMPS_C}
     return points, voltages
 
 
