@@ -7,7 +7,7 @@ TEMPS = 0,17.5,35,52.5,70
 # a channel transient takes 145 s alone and 167 s with four side by side, so signoff gets six cores of eight
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all deps tables sim test unit gds extract rules signoff pending bench plots layout-plot datasheet clean
+.PHONY: all deps tables sim test unit gds extract rules signoff pending bench crossings plots layout-plot datasheet clean
 
 all: sim
 
@@ -63,6 +63,12 @@ BENCH ?= channel
 CORNER ?= tt
 bench: extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the shortest bench of each block and one channel transient at the corner crossings (doc/crossings.rst)
+CROSSINGS = ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs,slow_cold
+crossings: extract
+	$(PYTHON) scripts/crossings_config.py
+	$(SIGNOFF) sim build/crossings/crossings.toml core loop phases noise channel_point --corner $(CROSSINGS) -j $(JOBS)
 
 # doc/channel_tt.png from the settle bench at tt, which this target runs first
 plots: extract

@@ -3,7 +3,7 @@ Corner crossings
 
 The corners of CI pair the slow process with cold and low supply and the fast process with hot and high supply, with the resistor, capacitor and HBT corners following the process. The specification's ranges also allow the other pairings, so each block's shortest bench was run once, outside CI, at the crossings below, together with one 20-cycle channel transient at the crossing's own temperature. The CI corner slow_cold was run the same way for comparison.
 
-The crossings were run as `signoff sim CONFIG core loop phases noise channel_point --corner CROSSING -j 2` from a clean checkout of commit 40520cd after `make gds`. CONFIG is a configuration outside signoff/ that holds the cells, the [spice] options and the benches of signoff/talus.toml, the specification's rows for the figures judged here, and the crossings as its corners. The filter core is simulated from its netlist extracted by Magic from build/gds/filter_core.gds, and the PTAT core and the phase generator from their schematics. The noise bench runs at 70 C at every crossing, because its rows fix that temperature. The channel transient uses the channel_point bench, which prints the settled output, its nominal reading and the precharge residue at the crossing's temperature.
+The crossings are run by `make crossings`, which writes build/crossings/crossings.toml from signoff/talus.toml with the crossings as its corners (scripts/crossings_config.py) and runs `signoff sim` of core, loop, phases, noise and channel_point there. The configuration holds the cells, the [spice] options and the benches of signoff/talus.toml and every row of the specification that is not held at tt alone. Both analog cores are simulated from their merged extractions (make extract) and the phase generator from its schematic. The noise bench runs at 70 C at every crossing, because its rows fix that temperature. The channel transient uses the channel_point bench, which prints the settled output, its nominal reading and the precharge residue at the crossing's temperature. The figures below are from the tree of commit b74b372, each crossing run as `signoff sim build/crossings/crossings.toml core loop phases noise channel_point --corner CROSSING -j 1`, the five side by side on an 8-core machine.
 
 Crossings
 ---------
@@ -47,7 +47,7 @@ Where a crossing pairs the passives against the transistors, the temperature and
 Results
 -------
 
-Each figure below was printed by `signoff sim` of the named bench at the named crossing, with the extracted filter core and the schematic PTAT core and phase generator. Wall time for the five benches of one crossing was 215 to 263 s at two cores, on a machine shared with other runs.
+Each figure below was printed by `signoff sim` of the named bench at the named crossing. Wall time for the five benches of one crossing was 181 to 204 s on one core each, five crossings side by side.
 
 .. list-table::
    :header-rows: 1
@@ -62,61 +62,61 @@ Each figure below was printed by `signoff sim` of the named bench at the named c
    * - ptat_core
      - core
      - ss_cold_high
-     - startup_us = 7.57 us
+     - startup_us = 6.76 us (ratio 0.99999, −11.3 ppm/V, ΔVBE 50.07 mV)
      - ≤ 1000 us
      - met
    * - ptat_core
      - core
      - ff_hot_low
-     - startup_us = 21.0 us
+     - startup_us = 12.5 us (ratio 1.00000, −13.1 ppm/V, ΔVBE 63.58 mV)
      - ≤ 1000 us
      - met
    * - ptat_core
      - core
      - ss_passives_bcs
-     - startup_us = 16.4 us (core bench of commit acad4ef, see below)
+     - startup_us = 11.2 us (ratio 1.00000, −11.2 ppm/V, ΔVBE 50.02 mV)
      - ≤ 1000 us
      - met
    * - ptat_core
      - core
      - ff_passives_wcs
-     - startup_us = 17.3 us
+     - startup_us = 8.93 us (ratio 0.99998, −14.9 ppm/V, ΔVBE 63.64 mV)
      - ≤ 1000 us
      - met
    * - ptat_core
      - core
      - slow_cold
-     - startup_us = 16.4 us
+     - startup_us = 11.1 us (ratio 1.00000, −11.3 ppm/V, ΔVBE 50.06 mV)
      - ≤ 1000 us
      - met
    * - filter_core
      - loop
      - ss_cold_high
-     - pm_deg = 93.3 deg (ugf 222 kHz, gain 85.3 dB, OUT − VCM at the operating point 4.5 µV)
+     - pm_deg = 90.9 deg (ugf 216 kHz, gain 85.3 dB, OUT − VCM at the operating point 4.5 µV)
      - ≥ 60 deg
      - met
    * - filter_core
      - loop
      - ff_hot_low
-     - pm_deg = 92.4 deg (ugf 260 kHz, gain 83.3 dB, 5.9 µV)
+     - pm_deg = 90.7 deg (ugf 254 kHz, gain 83.4 dB, 5.8 µV)
      - ≥ 60 deg
      - met
    * - filter_core
      - loop
      - ss_passives_bcs
-     - pm_deg = 92.4 deg (ugf 262 kHz, gain 86.1 dB, 5.1 µV)
+     - pm_deg = 90.6 deg (ugf 255 kHz, gain 86.1 dB, 5.0 µV)
      - ≥ 60 deg
      - met
    * - filter_core
      - loop
      - ff_passives_wcs
-     - pm_deg = 93.3 deg (ugf 217 kHz, gain 83.7 dB, 4.4 µV)
+     - pm_deg = 91.0 deg (ugf 212 kHz, gain 83.7 dB, 4.4 µV)
      - ≥ 60 deg
      - met
    * - filter_core
      - loop
      - slow_cold
-     - pm_deg = 93.6 deg (ugf 213 kHz, gain 85.1 dB, 4.3 µV)
+     - pm_deg = 91.2 deg (ugf 207 kHz, gain 85.0 dB, 4.3 µV)
      - ≥ 60 deg
      - met
    * - phase_gen
@@ -134,7 +134,7 @@ Each figure below was printed by `signoff sim` of the named bench at the named c
    * - phase_gen
      - phases
      - ss_passives_bcs
-     - violations = 0 (gap 18.5 ns, lead 6.68 ns)
+     - violations = 0 (gap 18.5 ns, lead 6.69 ns)
      - 0
      - met
    * - phase_gen
@@ -152,75 +152,75 @@ Each figure below was printed by `signoff sim` of the named bench at the named c
    * - filter_core, ptat_core
      - noise
      - ss_cold_high at 70 C
-     - noise_c_rms = 0.0864 C, Bode error 1.55 % (P1) and 1.54 % (P2)
+     - noise = 0.0888 C, Bode error 6.65 % (P1) and 3.75 % (P2)
      - ≤ 0.1 C, ≤ 20 %
      - met
    * - filter_core, ptat_core
      - noise
      - ff_hot_low at 70 C
-     - noise_c_rms = 0.0879 C, Bode error 1.46 % (P1) and 1.59 % (P2)
+     - noise = 0.0902 C, Bode error 2.81 % (P1) and 4.57 % (P2)
      - ≤ 0.1 C, ≤ 20 %
      - met
    * - filter_core, ptat_core
      - noise
      - ss_passives_bcs at 70 C
-     - noise_c_rms = 0.0894 C, Bode error 1.45 % (P1) and 1.57 % (P2)
+     - noise = 0.0917 C, Bode error 3.37 % (P1) and 4.08 % (P2)
      - ≤ 0.1 C, ≤ 20 %
      - met
    * - filter_core, ptat_core
      - noise
      - ff_passives_wcs at 70 C
-     - noise_c_rms = 0.0850 C, Bode error 1.38 % (P1) and 1.56 % (P2)
+     - noise = 0.0874 C, Bode error 6.13 % (P1) and 4.20 % (P2)
      - ≤ 0.1 C, ≤ 20 %
      - met
    * - filter_core, ptat_core
      - noise
      - slow_cold at 70 C
-     - noise_c_rms = 0.0857 C, Bode error 1.81 % (P1) and 1.92 % (P2)
+     - noise = 0.0882 C, Bode error 6.90 % (P1) and 3.83 % (P2)
      - ≤ 0.1 C, ≤ 20 %
      - met
    * - channel
      - channel_point
      - ss_cold_high at 0 C
-     - out_mv = 49.463 mV, reading 2.88 C, residue 17.5 µV
+     - out_mv = 50.085 mV, reading 6.35 C, residue 4.0 µV
      - no row
      - worked
    * - channel
      - channel_point
      - ff_hot_low at 70 C
-     - out_mv = 63.069 mV, reading 78.81 C, residue 9.7 µV
+     - out_mv = 63.572 mV, reading 81.62 C, residue 27.2 µV
      - no row
      - worked
    * - channel
      - channel_point
      - ss_passives_bcs at 0 C
-     - out_mv = 49.628 mV, reading 3.80 C, residue 10.4 µV
+     - out_mv = 50.017 mV, reading 5.97 C, residue 3.1 µV
      - no row
      - worked
    * - channel
      - channel_point
      - ff_passives_wcs at 70 C
-     - out_mv = 62.820 mV, reading 77.42 C, residue 0.16 µV
+     - out_mv = 63.633 mV, reading 81.96 C, residue 27.8 µV
      - no row
      - worked
    * - channel
      - channel_point
      - slow_cold at 0 C
-     - out_mv = 49.396 mV, reading 2.51 C, residue 18.2 µV
+     - out_mv = 50.052 mV, reading 6.17 C, residue 4.4 µV
      - no row
      - worked
 
-The noise_stretch row (0.05 C) is missed at every crossing run here, with 0.085 to 0.089 C. The phase-generator budgets of 10 ns non-overlap and 3 ns early lead hold at every crossing, and so do the OTA budgets of 80 dB DC gain and a unity-gain frequency of 0.2 to 0.4 MHz.
+The noise_stretch row (0.05 C) is missed at every crossing run here, with 0.087 to 0.092 C. The phase-generator budgets of 10 ns non-overlap and 3 ns early lead hold at every crossing, and so do the OTA budgets of 80 dB DC gain and a unity-gain frequency of 0.2 to 0.4 MHz. The largest noise, 0.0917 C at ss_passives_bcs, is inside the 0.092 C budget that the architecture sets at fast_hot.
 
 Channel readings
 ----------------
 
-The channel transient has no row of its own. As a check of the run, its reading is compared with the typical corner at the same temperature (`signoff sim` of channel_point at tt with `--at temp=0,70`), which read 49.559 mV (3.42 C) at 0 C and 62.975 mV (78.29 C) at 70 C. The readings at the crossings lie within 0.91 C of those values before trim, and the high reading is the NF = 1.018 of the npn13G2 card. The precharge residue is the distance of the last P1 sample from the extrapolated value, at most 18.2 µV (0.10 C at the last sample, which the extrapolation removes) against 13.9 µV at tt and 0 C, so every transient settled from its precharge as expected.
+The channel transient has no row of its own. As a check of the run, its reading is compared with the CI corners at the same temperature: the channel bench of the same tree read 50.052 mV (6.17 C) at slow_cold and 0 C, and 63.594 mV (81.74 C) at fast_hot and 70 C. The readings at the crossings lie within 0.22 C of those values before trim, and the high reading is the NF = 1.018 of the npn13G2 card. The precharge residue is the distance of the last P1 sample from the extrapolated value, at most 27.8 µV, which the extrapolation removes, so every transient settled from its precharge as expected.
 
-Branch ratio runs of the core bench
+Branch ratio runs of the first core
 -----------------------------------
 
-At commit 40520cd the core bench was void at ss_passives_bcs. Its start-up transient ran (talus.core_post on the waveform read 16.4 µs and a settled ΔVBE of 49.94 mV), but the branch ratio runs that follow it took each operating point as the first point of a 2 ns transient. Newton's method, gmin stepping and source stepping failed at every crossing except ff_passives_wcs at 3.6 V, so the ratio was read from ngspice's transient fallback, and at ss_passives_bcs and 3.6 V the fallback itself stopped with a time step too small at xcore.xq1. Elsewhere the fallback landed in one of two states. In the first the core had not settled (printed ratios of 1.21 to 1.68), and in the second RST stood at VDD together with P2, so the reset switch on the bottom plate of C1 (xsr4) and S2 connected the VCM source to VBE2 and fed 15.5 µA into the Q2 array at ff_passives_wcs.
+This section keeps the crossing runs of the first core (3 µA a branch, schematic) that changed how the core bench reads its branch ratio. At commit 40520cd the core bench was void at ss_passives_bcs. Its start-up transient ran (talus.core_post on the waveform read 16.4 µs and a settled ΔVBE of 49.94 mV), but the branch ratio runs that follow it took each operating point as the first point of a 2 ns transient. Newton's method, gmin stepping and source stepping failed at every crossing except ff_passives_wcs at 3.6 V, so the ratio was read from ngspice's transient fallback, and at ss_passives_bcs and 3.6 V the fallback itself stopped with a time step too small at xcore.xq1. Elsewhere the fallback landed in one of two states. In the first the core had not settled (printed ratios of 1.21 to 1.68), and in the second RST stood at VDD together with P2, so the reset switch on the bottom plate of C1 (xsr4) and S2 connected the VCM source to VBE2 and fed 15.5 µA into the Q2 array at ff_passives_wcs.
 
 From commit acad4ef the ratio runs start from zero supply like the start-up run, with CLK held, and read the emitter currents 290 µs after EN. The core bench was run again at the four crossings (`signoff sim CONFIG core --corner ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs -j 2`).
 
