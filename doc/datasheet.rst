@@ -118,7 +118,7 @@ Electrical characteristics
 
 .. include:: datasheet_table.rst
 
-The clock row is a row of the project's own, with no row of the specification behind it. The reading moves with the clock period because the PTAT core's loop is still recovering from the charge that C1 takes at each phase edge when the phase ends. Every decoupling that would let the loop recover within a phase also lets the mirror's noise onto the VBE nodes and costs the noise rows, so the row stands open in signoff/pending with four recorded attempts (design notes, "Reading follows the clock period"). The two-point trim takes out any constant shift, so the reading stays within the trimmed error as long as the clock in use is the clock at trim.
+The clock row is a row of the project's own, with no row of the specification behind it. C1 takes its charge from the VBE nodes at every phase edge, and the PTAT core's loop recovers within each phase, so the reading moves by at most 0.066 C for ±10 % of the clock period (slow_cold), inside the row's 0.1 C. The core's part of the row is budgeted at 0.05 C, which slow_cold misses by 0.016 C; it stands in signoff/pending with three recorded attempts (design notes, "Reading follows the clock period"). The two-point trim takes out any constant shift, so the reading stays within the trimmed error as long as the clock in use is the clock at trim.
 
 Output noise
 ------------
@@ -143,7 +143,7 @@ The row reads the total through the nominal slope in C rms. Flicker noise is not
 Typical performance curves
 --------------------------
 
-Every curve below is drawn by scripts/datasheet.py (``make datasheet``) from the waveforms and logs that the benches left in the run named in its caption. Before it draws a curve, the script reads the curve's figure again from the waveforms and stops if it differs from the figure that the bench printed. Every curve comes from transistors, with the filter core as Magic's extraction of its layout and the PTAT core and the phase generator as schematics. None comes from the model.
+Every curve below is drawn by scripts/datasheet.py (``make datasheet``) from the figures that the benches printed in the run named in its caption, and from no waveform. The script stops if a figure it needs is missing or if signoff's table of the run disagrees with the values it lists. Every curve comes from transistors, with the filter core and the PTAT core as Magic's extractions of their layouts (identical fingers merged) and the phase generator as a schematic with its wire loads. None comes from the model.
 
 .. figure:: datasheet_error.png
 
@@ -151,11 +151,11 @@ Every curve below is drawn by scripts/datasheet.py (``make datasheet``) from the
 
 .. figure:: datasheet_noise.png
 
-   Noise of each switched capacitor in each held phase at tt and 70 C, the Bode estimate by term beside the white and flicker noise of the .noise run with the switches held (left and middle), and the output noise of the row by part at each corner with the flicker at OUT beside it (right). The estimate is rebuilt from the noise bench's logs by the bench's own code and must give the estimates it printed. Clocked noise is an estimate. From |run|.
+   Noise of each switched capacitor in each held phase at tt and 70 C: the Bode estimate by group of terms, as the noise bench printed them, beside the white and flicker noise of the .noise run with the switches held in that phase. The output noise of the row at each corner is in the table above. Clocked noise is an estimate. From |run|.
 
 .. figure:: datasheet_supply_clock.png
 
-   Reading against supply (supply bench at 2.7 V and 3.6 V, with the clock bench's 100 kHz run at the corner's own supply as reference) and reading against clock frequency (clock bench at 90, 100 and 110 kHz), each from a precharge at the corner's temperature. The shaded band is the clock row's ±0.1 C, which is not met. From |run|.
+   Reading against supply (supply bench at 2.7 V and 3.6 V, with the clock bench's 100 kHz run at the corner's own supply as reference) and reading against clock frequency (clock bench at 90, 100 and 110 kHz), each from a precharge at the corner's temperature. The shaded band is the clock row's ±0.1 C, which is met at every corner. From |run|.
 
 .. figure:: datasheet_settle.png
 
@@ -171,6 +171,10 @@ Layout
 .. figure:: filter_core_layout.png
 
    Drawn filter core: the 6 × 6 common-centroid MIM array with its dummies, the switch row with its substrate ties, and the OTA. The picture is drawn by scripts/layout_png.py (``make layout-plot``) from the GDS that layout/filter_core.py writes, and not from a signoff run.
+
+.. figure:: ptat_core_layout.png
+
+   Drawn PTAT core (319.7 × 76.1 µm): the 3 × 3 npn13G2 array with Q1 in the centre and its substrate tie ring (left), the two resistor rows with end dummies, the PMOS mirror as one common-centroid row of unit fingers with end dummies, the NMOS pair ABBA, the cascodes in wells of their own, the gate-line capacitors and the start-up leg. The picture is drawn by scripts/layout_png.py (``make layout-plot``) from the GDS that layout/ptat_core.py writes, and not from a signoff run.
 
 Model against transistors
 -------------------------

@@ -38,7 +38,7 @@ Reading follows the clock period
 
    Three attempts on the row are recorded. With the gate-line decoupling removed, the loop recovers within 3 µs, the two branch currents agree within 0.3 nA at the end of each phase at tt, and the clock bench reads 0.016 C at tt, 0.085 C at slow_cold and 0.025 C at fast_hot, with the supply row at 0.138 C/V at tt. The decoupling also keeps the mirror's noise off the VBE nodes, though: the noise at 70 C rose to 0.093 to 0.096 C and bode_phase1 to 18.0 to 20.4 %, a miss of a binding row that was met, at slow_cold. With 3 pF and 1 pF on the gate lines, bode_phase1 read 8.3 % at slow_cold, and the 100 kHz clock run there stopped with a time step too small, so no shift was measured. With 5 pF on the NMOS gate line alone, bode_phase1 read 13 % and the reading moved by 0.51 C at slow_cold for 10 % of clock, because the capacitor slows the same loop. Every capacitor that filters the mirror's noise sits inside the loop that must recover within a phase, so the decoupling is kept and the clock row stands in signoff/pending. A diagnostic run at slow_cold without the decoupling and with an ideal current source in place of IBIAS (not a bench) gave a larger shift, so the IBIAS dips are not the cause of what is left there. A fourth attempt doubled the branch current (R of 9.5 kΩ, 5.9 µA a branch at tt), doubled the widths of the NMOS pair, the mirror and its cascodes, kept IBIAS at 1.5 µA, and cut the gate-line capacitors to about 1.9 pF and 0.6 pF. The mirror pole and the poles of the VBE nodes then move up together, so the loop recovers within a phase while the VBE nodes' noise temperature stays near that of the decoupled core. The clock bench read 0.016 C at tt, 0.063 C at slow_cold and 0.008 C at fast_hot, the noise 0.0895, 0.0882 and 0.0911 C, bode_phase1 4.8, 6.9 and 2.6 %, the supply row 0.165, 0.204 and 0.140 C/V, idd 31.0 µA at tt, and the channel bench 0.202 C at tt and 0.198 C at slow_cold. At fast_hot the channel transient at 52.5 C stopped at 155 µs with a time step too small in Q1, so the error row had no value there, and the attempt was not kept. With the same current and 3.75 pF and 1.25 pF on the gate lines, the clock bench read 0.103 C at slow_cold.
 
-   The fourth attempt was taken up again once every transient bench had the piecewise-linear clock (note "Channel transients stopping after a clock edge"), on the drawn core (R of 9.6 kΩ, 5.9 µA a branch at tt, 1.9 pF and 0.6 pF on the gate lines) with both cores extracted. The clock bench read 0.017 C at tt, 0.066 C at slow_cold and 0.007 C at fast_hot, so the row is met at every corner, and every channel transient, fast_hot included, ran to the end (`signoff sim signoff/talus.toml clock` and `channel`, one corner each). Over the last microsecond of P2 in the last cycle at 110 kHz, VBE1 − VBE2 still moved by 0.050 C at tt and 0.101 C at slow_cold (core_drift_c), so the loop is not fully settled at slow_cold, but what it moves by is now mostly common to the three clock periods. The architecture gives the core 0.05 C of the row, which slow_cold misses by 0.016 C. Two more attempts shortened the gate-line capacitors with the layout redrawn to match (not kept): 1.3 pF and 0.4 pF read 0.063 C at slow_cold with the noise at 0.0916 C at fast_hot, and 0.65 pF and 0.2 pF read 0.064 C with the noise at 0.0924 C, over its budget of 0.092 C. The capacitors no longer set the slow_cold shift, and the core's budget stays in signoff/pending with its best figure.
+   The fourth attempt was taken up again once every transient bench had the piecewise-linear clock (note "Channel transients stopping after a clock edge"), on the drawn core (R of 9.6 kΩ, 5.9 µA a branch at tt, 1.9 pF and 0.6 pF on the gate lines) with both cores extracted. The clock bench read 0.017 C at tt, 0.066 C at slow_cold and 0.007 C at fast_hot, so the row is met at every corner, and every channel transient, fast_hot included, ran to the end (`signoff sim signoff/talus.toml clock` and `channel`, one corner each). Over the last microsecond of P2 in the last cycle at 110 kHz, VBE1 − VBE2 still moved by 0.050 C at tt and 0.101 C at slow_cold (core_drift_c), so the loop is not fully settled at slow_cold, but what it moves by is now mostly common to the three clock periods. The architecture gives the core 0.05 C of the row, which slow_cold misses by 0.016 C. Two more attempts shortened the gate-line capacitors with the layout redrawn to match (`signoff sim` of clock at tt and slow_cold and of noise at slow_cold and fast_hot in a copy of the tree): 1.3 pF and 0.4 pF read 0.063 C at slow_cold with the noise at 0.0916 C at fast_hot, and 0.65 pF and 0.2 pF read 0.064 C with the noise at 0.0924 C, over its budget of 0.092 C. The first still missed the core's budget and left the noise 0.0004 C inside its own, so neither was kept. The capacitors no longer set the slow_cold shift, and the core's budget stays in signoff/pending with its best figure.
 
 Filter core and OTA
 -------------------

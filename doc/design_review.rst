@@ -189,22 +189,22 @@ The channel with its first 3 µA core was run in CI on a clean clone, and the pl
      - Faults on a drawn core. Once the benches simulate the extraction of the clean GDS, a fault patched into the schematic alone no longer reaches them.
      - planted faults would pass
      - The short-emitter and dead start-up patches edit layout/ptat_core.py with the schematic, and their build step (make extract) draws and extracts the faulted copy. The faulted extractions were read once: xq2h's emitter on a net of its own, the start-up gate on enb (design notes, "Faults on the drawn core").
-     - Fault check of signoff/talus.toml in @@RUN@@: @@FAULTS@@
+     - Fault check of signoff/talus.toml in the timed clean-clone .ci/run of commit 57f8987: the dead start-up leg reads as never started at all three corners and the short emitter moves the model row to 22.66 to 22.75 C, both on faulted extractions.
    * - 27
      - Recovery against its budgets. The fourth core attempt read 0.063 C at slow_cold for ±10 % of clock against the core's 0.05 C, and 0.0895 to 0.0911 C of noise against 0.085 C; a bound on the last microsecond's slope does not bound the shift.
      - breaks budgets
      - The clock row is the shift itself, at every corner, with the drift over the last microsecond of each phase printed beside it. Noise budget 0.092 C at fast_hot. Three attempts on the core's 0.05 C are recorded (design notes, "Reading follows the clock period"), the best 0.063 C at slow_cold, and the budget is in signoff/pending.
-     - Row clock and row noise in @@RUN@@: @@CLOCKNOISE@@
+     - Rows clock and noise in the timed clean-clone .ci/run of commit 57f8987: clock 0.017, 0.066 and 0.007 C (tt, slow_cold, fast_hot), with the core's drift over the last microsecond of P2 at 110 kHz 0.050, 0.101 and 0.026 C printed beside it; noise 0.0911 C at fast_hot.
    * - 28
      - Run time. A channel bench run took 690 s of its 720 s, the drawn core adds devices, and a conversion on the whole channel would be rerun by a fault at every corner.
      - breaks the run-time budgets
      - The PTAT core's fingers are merged as the filter core's are. The converter's benches are planned short (next release).
-     - @@RUN@@: @@TIMES@@
+     - Timed clean-clone .ci/run of commit 57f8987: channel bench 476 to 493 s a corner, the faults' reruns 24 to 110 s, the whole run 1,054 s and 93 core-minutes (table below).
    * - 29
      - Layout plan. npn13G2's pins are c b e bn, and the cascodes, with their bulks on their sources, cannot share the mirror's well.
      - minor
      - layout/ptat_core.py joins each unit's collector and base at its VBE node and its emitter and bn at VSS with equal wiring, and draws the cascodes in wells of their own.
-     - LVS of the drawn core (signoff/ptat_core.toml); scripts/check_matching.py reads 0 µm between Q1 and the centroid of Q2 and between the mirror branches, and tests/faults/swapped_q1.patch is caught in @@RUN@@.
+     - LVS of the drawn core (signoff/ptat_core.toml); scripts/check_matching.py reads 0 µm between Q1 and the centroid of Q2 and between the mirror branches, and tests/faults/swapped_q1.patch is caught in the timed clean-clone .ci/run of commit 57f8987.
    * - 30
      - The flow bench read setup only at slow and hold only at fast.
      - minor
@@ -377,3 +377,63 @@ The times below are wall seconds of each run, from the first to the last file th
 Inside the fault check, on two cores each, the short-emitter fault's model bench took 133, 135 and 141 s, the dead start-up leg's core bench 34, 34 and 30 s and the lost non-overlap's phases bench 88, 93 and 82 s (tt, slow_cold, fast_hot). Every run is under its budget, but the channel bench keeps only 30 s of its 12 minutes at tt: a machine 5 % slower than this one would miss it. The mismatch bench's 30 samples take about 2 s each.
 
 Against the run of commit 1320081 the figures of the results table moved by less than 0.01 C, except the mismatch samples (0.164 to 0.235 C against 0.177 to 0.258 C) and settle (473 against 475 µs at tt and 475 against 480 µs at fast_hot). The kit divides each MOS device's threshold and mobility mismatch by the square root of m·W·L, so for those a merged instance draws what its fingers drew together; its width and length offsets (3 nm each) are drawn once for all its fingers, where separate fingers drew one each, so that part of the spread is larger on the merged netlist. The 30 samples are new draws (the netlist holds fewer devices), not the old samples moved.
+
+Bench run time with both cores drawn
+------------------------------------
+
+The times below are wall seconds of each run, from the first to the last file that it wrote, in the timed `.ci/run` on a clean clone of commit 57f8987 with an empty HOME, signoff running six benches side by side on an 8-core machine of the project's kind. Both analog cores are simulated from their merged extractions. The whole `.ci/run` took 1,054 s of wall time and 93 core-minutes of user and system time, the talus configuration's spec group 764 s and its faults 214 s. The earlier figures are those of the run of commit 9f3247f above, with the PTAT core as a 3 µA schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 44
+
+   * - Bench
+     - Run of commit 57f8987 (tt, slow_cold, fast_hot)
+     - Run of commit 9f3247f
+     - What one run holds
+   * - channel
+     - 493, 476, 484
+     - 690, 659, 678
+     - five 20.5-cycle transients, 0 to 70 C
+   * - settle
+     - 381, 394, 390
+     - 570, 567, 536
+     - one 80-cycle transient from EN
+   * - clock
+     - 142, 141, 137
+     - 177, 176, 166
+     - three 10.5-cycle transients at 90, 100 and 110 kHz from a precharge at the corner's temperature
+   * - model
+     - 129, 135, 139
+     - 174, 163, 163
+     - held operating points one temperature a deck, two 20-cycle transients (0 and 70 C), two joined-input runs, the npn fixture and the noise inputs, three ngspice processes at once
+   * - supply
+     - 99, 104, 97
+     - 153, 154, 143
+     - two 10.5-cycle transients at 2.7 and 3.6 V
+   * - phases
+     - 77, 67, 65
+     - 116, 118, 114
+     - one 200 µs transient
+   * - idd
+     - 59 (tt only)
+     - 75 (tt only)
+     - one 10.5-cycle transient, five cycles averaged
+   * - core
+     - 31, 38, 26
+     - 41, 46, 43
+     - start-up with the phases idle and three branch-ratio start-ups
+   * - noise
+     - 12, 14, 12
+     - 21, 22, 20
+     - block runs, injection and .noise runs with the per-source breakdown
+   * - loop
+     - 5, 7, 6
+     - 10, 14, 17
+     - AC double injection in both phases
+   * - mismatch
+     - about 1 a sample, 30 samples (tt only)
+     - about 2 a sample
+     - one DC temperature sweep a sample
+
+Inside the fault check, on two cores each, the short emitter's model bench took 106, 110 and 100 s, the dead start-up leg's core bench 24, 39 and 29 s and the lost non-overlap's phases bench 76, 68 and 51 s (tt, slow_cold, fast_hot), against 4 minutes. The channel bench keeps 227 s of its 12 minutes at its slowest corner. Every run is faster than on the 3 µA schematic core although the drawn core adds devices; where the time went was not measured.
