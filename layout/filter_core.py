@@ -203,6 +203,42 @@ def channel_height(row_above, row_below):
     return 0.8 + len(upper) * TRACK_PITCH + 1.0 + len(lower) * TRACK_PITCH + 0.8
 
 
+def stack_height(rows):
+    # rows one under another with a routing channel above, between and below them
+    height, above = 0.0, None
+    for row in rows:
+        height += channel_height(above, row) + row.height + 0.71
+        above = row
+    return height + channel_height(above, None)
+
+
+def place_stack(top, router, rows, x, y):
+    # from y down: each row under the channel that joins it to the row above
+    above = None
+    for row in rows:
+        y -= channel_height(above, row) + row.height
+        row.place(top, x, y)
+        router.channel(above, row)
+        above = row
+        y = row.bottom_edge
+    router.channel(above, None)
+
+
+def pin_trunks(top, trunks, nets, length):
+    # a Metal3 pin with its label at the top end of each port's trunk
+    for net in nets:
+        x, _, y1, width = trunks[net]
+        box(top, M3_PIN, x - width / 2, y1 - length, x + width / 2, y1)
+        top.add(gdstk.Label(net, (snap(x), snap(y1 - length / 2)), layer=M3_PIN[0], texttype=M3_PIN[1]))
+
+
+def write(library, top, gds_path):
+    os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
+    library.write_gds(gds_path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print("%s area = %.0f um2 (%.1f x %.1f um)" % (top.name, (x1 - x0) * (y1 - y0), x1 - x0, y1 - y0))
+
+
 class Router:
     # horizontal buses in the channels between rows, joined by vertical Metal3 trunks left of the rows
 
@@ -473,12 +509,7 @@ def build(gds_path):
     rows = ota_rows(kit)
     gate_channel = 0.8 + len(switches.nets("down")) * TRACK_PITCH + 0.8
     stack = [channel_height(None, switches), switches.height, 0.71 + gate_channel + AMPLIFIER_GAP]
-    above = None
-    for row in rows:
-        stack += [channel_height(above, row), row.height, 0.71]
-        above = row
-    stack.append(channel_height(above, None))
-    y = (array_top + sum(stack)) / 2
+    y = (array_top + sum(stack) + stack_height(rows)) / 2
 
     y -= channel_height(None, switches) + switches.height
     switches.place(top, rows_x, y)
@@ -486,27 +517,9 @@ def build(gds_path):
     router.channel(switches, None)
     switch_tie_row(kit, top, router, switches, switches.bottom_edge - gate_channel - 0.78)
 
-    y = switches.bottom_edge - gate_channel - AMPLIFIER_GAP
-    above = None
-    for row in rows:
-        y -= channel_height(above, row) + row.height
-        row.place(top, rows_x, y)
-        router.channel(above, row)
-        above = row
-        y = row.bottom_edge
-    router.channel(above, None)
-
-    trunks = router.trunks(TRUNK_ORDER, trunk_x, TRUNK_WIDTH)
-    for net in PORTS:
-        x, _, y1, width = trunks[net]
-        box(top, M3_PIN, x - width / 2, y1 - 3.0, x + width / 2, y1)
-        top.add(gdstk.Label(net, (snap(x), snap(y1 - 1.5)), layer=M3_PIN[0], texttype=M3_PIN[1]))
-
-    os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
-    library.write_gds(gds_path)
-
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print("filter_core area = %.0f um2 (%.1f x %.1f um)" % ((x1 - x0) * (y1 - y0), x1 - x0, y1 - y0))
+    place_stack(top, router, rows, rows_x, switches.bottom_edge - gate_channel - AMPLIFIER_GAP)
+    pin_trunks(top, router.trunks(TRUNK_ORDER, trunk_x, TRUNK_WIDTH), PORTS, 3.0)
+    write(library, top, gds_path)
     print("filter_core mim_area = %.0f um2 (36 units)" % (36 * UNIT * UNIT))
 
 

@@ -7,11 +7,11 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from filter_core import (ACTIV, CONT, M1, M2, M3, M4, M5, POLY, VIA1, VIA2, VIA3, Device, Kit, Pin,  # noqa: E402
-                         Router, Row, box, channel_height, mos, size_name, snap, tap, via_array)
+                         Router, Row, box, mos, pin_trunks, place_stack, size_name, snap,
+                         stack_height, tap, via_array, write)
 
 PSD = (14, 0)
 VIA4 = (66, 0)
-M3_PIN = (30, 2)
 M5_PIN = (67, 2)
 # instance names for scripts/check_matching.py, on a layer that no mask or extraction reads
 TEXT = (63, 0)
@@ -371,44 +371,22 @@ def build(gds_path):
 
     # rows from the top down, with the channels between them
     stack = rows(kit)
-    heights = []
-    above = None
-    for row in stack:
-        heights += [channel_height(above, row), row.height, 0.71]
-        above = row
-    heights.append(channel_height(above, None))
+    height = stack_height(stack)
 
     # array on the left, vertically centred on the rows, with room for the vbe2 joiner and the pins beside it
     x_centre = 1.5 * NPN_PITCH_X + 6.0
-    y_centre = snap(sum(heights) / 2)
+    y_centre = snap(height / 2)
     array_right = npn_array(library, top, router, x_centre, y_centre, 0.0)
     trunk_x = array_right + 2.0
     rows_x = trunk_x + sum(TRUNK_WIDTH.get(net, 1.0) + 1.4 for net in TRUNK_ORDER) + 4.0
 
-    y = sum(heights)
-    above = None
-    for row in stack:
-        y -= channel_height(above, row) + row.height
-        row.place(top, rows_x, y)
-        router.channel(above, row)
-        above = row
-        y = row.bottom_edge
-    router.channel(above, None)
+    place_stack(top, router, stack, rows_x, height)
     for row in stack:
         for part in getattr(row, "rows", [row]):
             label_fingers(kit, top, part)
 
-    trunks = router.trunks(TRUNK_ORDER, trunk_x, TRUNK_WIDTH)
-    for net in TRUNK_PORTS:
-        x, _, y1, width = trunks[net]
-        box(top, M3_PIN, x - width / 2, y1 - 0.9, x + width / 2, y1)
-        top.add(gdstk.Label(net, (snap(x), snap(y1 - 0.45)), layer=M3_PIN[0], texttype=M3_PIN[1]))
-
-    os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
-    library.write_gds(gds_path)
-
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print("ptat_core area = %.0f um2 (%.1f x %.1f um)" % ((x1 - x0) * (y1 - y0), x1 - x0, y1 - y0))
+    pin_trunks(top, router.trunks(TRUNK_ORDER, trunk_x, TRUNK_WIDTH), TRUNK_PORTS, 0.9)
+    write(library, top, gds_path)
 
 
 if __name__ == "__main__":
