@@ -27,7 +27,7 @@ Parasitic capacitors and every other line are copied unchanged.
     python3 scripts/merge_fingers.py build/extracted/filter_core.spice OUT.spice
     python3 scripts/merge_fingers.py build/extracted/ptat_core.spice OUT.spice --npn vbe2=xq2 --no-self-heating
 """
-import sys
+import argparse
 from pathlib import Path
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
@@ -65,14 +65,21 @@ def merge(lines):
     return out, sum(counts.values()), len(counts)
 
 
+def npn_fields(line):
+    """The fields of an npn13G2 instance line; None for any other line."""
+    fields = line.split()
+    if len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5].lower() == "npn13g2":
+        return fields
+    return None
+
+
 def name_npn_units(lines, net, prefix):
     """Name the npn13G2 instances whose collector is net prefix+a, prefix+b, ..."""
     out = []
     count = 0
     for line in lines:
-        fields = line.split()
-        if (len(fields) >= 6 and fields[0].lower().startswith("x")
-                and fields[5].lower() == "npn13g2" and fields[1] == net):
+        fields = npn_fields(line)
+        if fields and fields[1] == net:
             if count >= 26:
                 raise SystemExit(f"more than 26 npn13G2 units on {net}")
             fields[0] = prefix + "abcdefghijklmnopqrstuvwxyz"[count]
@@ -88,8 +95,8 @@ def no_self_heating(lines):
     """Write selft=0 on every npn13G2 line that does not set selft."""
     out = []
     for line in lines:
-        fields = line.split()
-        if len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5].lower() == "npn13g2":
+        fields = npn_fields(line)
+        if fields:
             if any(f.lower().startswith("selft=") for f in fields[6:]):
                 raise SystemExit(f"{fields[0]} already sets selft")
             line = " ".join(fields + ["selft=0"]) + "\n"
@@ -98,32 +105,30 @@ def no_self_heating(lines):
 
 
 def main():
-    args = sys.argv[1:]
-    npn = None
-    cool = "--no-self-heating" in args
-    if cool:
-        args.remove("--no-self-heating")
-    if len(args) == 4 and args[2] == "--npn" and "=" in args[3]:
-        npn = args[3].split("=", 1)
-        args = args[:2]
-    if len(args) != 2:
-        raise SystemExit("usage: merge_fingers.py EXTRACTED.spice OUT.spice [--npn NET=PREFIX] [--no-self-heating]")
-    sys.argv[1:] = args
-    with open(sys.argv[1]) as f:
+    parser = argparse.ArgumentParser(description="identical extracted MOS fingers written once with m")
+    parser.add_argument("extracted")
+    parser.add_argument("out")
+    parser.add_argument("--npn", metavar="NET=PREFIX", help="name the npn13G2 units on NET PREFIXa, PREFIXb, ...")
+    parser.add_argument("--no-self-heating", action="store_true", help="write selft=0 on every npn13G2")
+    args = parser.parse_args()
+    with open(args.extracted) as f:
         lines = f.readlines()
-    if npn:
-        lines = name_npn_units(lines, *npn)
-    if cool:
+    if args.npn:
+        net, sep, prefix = args.npn.partition("=")
+        if not (sep and net and prefix):
+            parser.error("--npn takes NET=PREFIX")
+        lines = name_npn_units(lines, net, prefix)
+    if args.no_self_heating:
         lines = no_self_heating(lines)
     if not any(line.lower().startswith(".subckt") for line in lines):
-        raise SystemExit(f"{sys.argv[1]}: no .subckt")
+        raise SystemExit(f"{args.extracted}: no .subckt")
     out, fingers, devices = merge(lines)
-    header = (f"* written by scripts/merge_fingers.py from {sys.argv[1]}: "
+    header = (f"* written by scripts/merge_fingers.py from {args.extracted}: "
               f"{fingers} MOS fingers as {devices} instances\n")
-    Path(sys.argv[2]).parent.mkdir(parents=True, exist_ok=True)
-    with open(sys.argv[2], "w") as f:
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    with open(args.out, "w") as f:
         f.write(header + "\n".join(out) + "\n")
-    print(f"{sys.argv[2]}: {fingers} MOS fingers as {devices} instances")
+    print(f"{args.out}: {fingers} MOS fingers as {devices} instances")
 
 
 if __name__ == "__main__":

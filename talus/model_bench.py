@@ -34,10 +34,8 @@ CHARGE_CYCLES = 4
 CHARGE_STOP_S = (CHARGE_CYCLES + 0.6) * PERIOD_S
 
 EMITTER_RATIO = conversion.EMITTER_RATIO
-Q2_UNITS = "abcdefgh"
+Q2_UNITS = noise_bench.Q2_UNITS
 OUTPUT_STEP_V = 0.06
-DEAD_DVBE_V = 0.03
-BRANCH_LIMIT = 1e-3
 
 # the fixture's unit runs at the Q1 current and at two lower ones down to the Q2 unit current
 FIXTURE_STEPS = (1.0, EMITTER_RATIO ** -0.5, 1.0 / EMITTER_RATIO)
@@ -279,7 +277,7 @@ def operating_points(runner):
     path = "xcore."
     # one run a temperature, each starting from the last one's core, since a fresh operating point at a
     # later temperature can fail gmin and source stepping (with one Q2 emitter left open, at 35 C)
-    found, voltages, names = {}, {}, []
+    found, voltages = {}, {}
     start = ""
     for temp_c in TEMPS_C:
         tag = label(temp_c)
@@ -291,7 +289,7 @@ def operating_points(runner):
             f"ic2_{tag}": q2_sum(path, "ic"),
             f"ib2_{tag}": q2_sum(path, "ib"),
             f"dvbe_{tag}": "v(vbe1) - v(vbe2)",
-            f"branches_{tag}": f"abs(({q2_sum(path, 'ie')}) / {q1(path, 'ie')} - 1)",
+            f"branch_ratio_{tag}": f"({q2_sum(path, 'ie')}) / {q1(path, 'ie')}",
             f"vg_{tag}": "v(vg) - v(vcm)",
             f"out_{tag}": "v(out) - v(vcm)",
         }
@@ -304,18 +302,14 @@ def operating_points(runner):
         lines += [f"let {key} = {expr}\nprint {key}" for key, expr in stepped.items()]
         log = runner.run(f"model_op_{tag}", body + start, "\n".join(lines))
         found |= values(log, list(exprs) + list(stepped))
-        names += list(exprs) + list(stepped)
         voltages[temp_c] = core_voltages(log, f"core_nodes_{tag}")
         start = "\n" + nodeset(voltages[temp_c], path="") + "\n"
 
     points = []
     for temp_c in TEMPS_C:
         tag = label(temp_c)
-        point = {key[: -len(tag) - 1]: found[key] for key in names if key.endswith(f"_{tag}")}
-        if point["dvbe"] < DEAD_DVBE_V:
-            raise RuntimeError(f"the core is not running at {temp_c:g} C (dVBE = {point['dvbe']:.4f} V)")
-        if point["branches"] > BRANCH_LIMIT:
-            raise RuntimeError(f"the core's branches differ by {point['branches']:.2%} at {temp_c:g} C")
+        point = {key[: -len(tag) - 1]: value for key, value in found.items() if key.endswith(f"_{tag}")}
+        noise_bench.check_core(point["dvbe"], point["branch_ratio"], f"{temp_c:g} C")
         point["a0"] = ota_gain(point["out"], point["vg"], point["out_step"], point["vg_step"])
         points.append(point)
     return points, voltages

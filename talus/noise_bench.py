@@ -24,9 +24,10 @@ LOAD_BAND = "dec 5 1meg 1g"
 DEAD_DVBE_V = 0.03
 BRANCH_LIMIT = 1e-3
 
-# emitter currents of Q1 and of the eight Q2 units, whose names survive extraction
+# emitter currents of Q1 and of the eight Q2 units, named in the extraction by scripts/merge_fingers.py
+Q2_UNITS = "abcdefgh"
 Q1_IE = "@q.xcore.xq1.qnpn13g2[ie]"
-Q2_IE = " + ".join(f"@q.xcore.xq2{unit}.qnpn13g2[ie]" for unit in "abcdefgh")
+Q2_IE = " + ".join(f"@q.xcore.xq2{unit}.qnpn13g2[ie]" for unit in Q2_UNITS)
 
 # plates inside the sampling network, by instance and net
 PLATES = {"c1t": ("xsc", "c1t"), "c1b": ("xsc", "c1b"), "c2t": ("xsc", "c2t"), "c2b": ("xsc", "c2b")}
@@ -149,13 +150,13 @@ print onoise_total"""
             raise RuntimeError(f"{device} on a capacitor gives {ratio:.3f} kT/C in .noise")
 
 
-def check_core(dvbe, branch_ratio, node):
+def check_core(dvbe, branch_ratio, where):
     """The core runs, and its two branches carry one current, as they do at equilibrium and not while a
     gate line still charges."""
     if not dvbe >= DEAD_DVBE_V:
-        raise RuntimeError(f"the core is not running at the operating point (dVBE = {dvbe:.4f} V)")
+        raise RuntimeError(f"the core is not running at {where} (dVBE = {dvbe:.4f} V)")
     if not abs(branch_ratio - 1) <= BRANCH_LIMIT:
-        raise RuntimeError(f"the core is not at equilibrium at the operating point of {node}: "
+        raise RuntimeError(f"the core is not at equilibrium at {where}: "
                            f"its branches differ by {abs(branch_ratio - 1):.2%}")
 
 
@@ -175,7 +176,7 @@ def vbe_sources(runner):
                  "alter iinj ac = 1", f"ac {SOURCE_BAND}", f"wrdata source_z_{node} real(v({node}))"]
         log = runner.run(f"noise_source_{node}", body, "\n".join(lines))
         found = values(log, ["dvbe", "branch_ratio"])
-        check_core(found["dvbe"], found["branch_ratio"], node)
+        check_core(found["dvbe"], found["branch_ratio"], f"the operating point of {node}")
     kt4 = 4 * conversion.BOLTZMANN * (runner.temp_c + KELVIN)
     sources = {}
     for node in ("vbe1", "vbe2"):

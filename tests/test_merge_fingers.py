@@ -45,3 +45,34 @@ def test_capacitors_and_parasitics_are_copied():
 def test_a_finger_that_already_has_m_is_refused():
     with pytest.raises(SystemExit):
         merge_fingers.merge(["X0 d g s b sg13_hv_nmos w=1u l=1u m=2\n"])
+
+
+NPN_ARRAY = """.subckt core vbe1 vbe2 vss
+X70 vbe2 vbe2 vss vss npn13g2 nx=1
+X71 vbe2 vbe2 vss vss npn13g2 nx=1
+Xq1 vbe1 vbe1 vss vss npn13g2 nx=1
+X72 vbe2 vbe2 e2h vss npn13g2 nx=1
+X3 vbe2 a vss vss sg13_hv_nmos w=1u l=1u
+.ends core
+""".splitlines(keepends=True)
+
+
+def test_npn_units_take_the_array_names_in_order():
+    out = merge_fingers.name_npn_units(NPN_ARRAY, "vbe2", "xq2")
+    names = [line.split()[0] for line in out if "npn13g2" in line]
+    assert names == ["xq2a", "xq2b", "Xq1", "xq2c"]
+    # only the names change: the faulted unit keeps its emitter net, and no other line moves
+    assert out[4].split()[1:] == NPN_ARRAY[4].split()[1:]
+    assert out[5] == NPN_ARRAY[5] and out[0] == NPN_ARRAY[0]
+
+
+def test_npn_units_on_a_missing_net_fail():
+    with pytest.raises(SystemExit):
+        merge_fingers.name_npn_units(NPN_ARRAY, "vbe3", "xq2")
+
+
+def test_self_heating_off_on_every_npn_only():
+    out = merge_fingers.no_self_heating(NPN_ARRAY)
+    assert [line.split()[-1] == "selft=0" for line in out] == [False, True, True, True, True, False, False]
+    with pytest.raises(SystemExit):
+        merge_fingers.no_self_heating(out)
