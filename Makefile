@@ -7,7 +7,7 @@ TEMPS = 0,17.5,35,52.5,70
 # a channel transient takes 145 s alone and 167 s with four side by side, so signoff gets six cores of eight
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all deps tables sim test unit gds extract rules signoff pending bench crossings plots layout-plot datasheet clean
+.PHONY: all deps tables sim test unit gds extract rtl rules signoff pending bench conv crossings plots layout-plot datasheet clean
 
 all: sim
 
@@ -39,6 +39,12 @@ extract: gds
 	$(SIGNOFF) extract -D merged= $(PTAT_CONFIG) ptat_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ptat_core.spice build/merged/ptat_core.spice --npn vbe2=xq2 --no-self-heating
 
+# the converter's logic, compiled for d_cosim
+rtl:
+	@command -v iverilog >/dev/null || { echo "iverilog is not installed" >&2; exit 1; }
+	mkdir -p build/rtl
+	iverilog -g2012 -s conv_logic_cosim -o build/rtl/conv_logic.vvp rtl/conv_logic_cosim.sv rtl/conv_logic.sv
+
 # the project's own LU.b and wide-metal spacing checks on both drawn cores, and the PTAT core's matching
 rules: gds
 	$(PYTHON) scripts/check_lub.py build/gds/filter_core.gds
@@ -47,7 +53,7 @@ rules: gds
 	$(PYTHON) scripts/check_wide_spacing.py build/gds/ptat_core.gds
 	$(PYTHON) scripts/check_matching.py build/gds/ptat_core.gds
 
-signoff: extract
+signoff: extract rtl
 	$(SIGNOFF) run -j $(JOBS) $(CORE_CONFIG)
 	$(SIGNOFF) run -j $(JOBS) $(PTAT_CONFIG)
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
@@ -58,10 +64,14 @@ pending:
 
 test: unit rules signoff pending
 
+# one conversion of the converter alone at tt, at each end of the channel's range
+conv: extract rtl
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at point=0,70 -j 2
+
 # one bench at one corner: make bench BENCH=loop CORNER=slow_cold
 BENCH ?= channel
 CORNER ?= tt
-bench: extract
+bench: extract rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the shortest bench of each block and one channel transient at the corner crossings (doc/crossings.rst)

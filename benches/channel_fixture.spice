@@ -17,7 +17,7 @@ vvcm vcm_src 0 0.8
 rvcm vcm_src vcm 1k
 
 xdut vdd 0 en clk vcm out talus_channel
-xnext out xdut.p1 0 next_stage
+xnext out vcm xdut.p1 xdut.p2 0 next_stage
 
 * start enabled in the transfer phase, the filter at the expected output
 .ic v(xnext.hold)={0.8 + pre_uv*1e-6} v(out)={0.8 + pre_uv*1e-6} v(xdut.vg)=0.8 v(xdut.xphase.s)=0 v(xdut.xphase.seen)={vdd}

@@ -22,7 +22,7 @@ xcore vdd_core 0 en vbe1 vbe2 ibias_core pb pc ptat_core
 vibias ibias_core ibias 0
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
 xphase vdd 0 en clk p1 p1e p2 p2e rst phase_gen
-xnext out p1 0 next_stage
+xnext out vcm p1 p2 0 next_stage
 
 * wire loads between blocks
 xwvbe1 vbe1 0 cparasitic c=25f

@@ -32,7 +32,7 @@ xfc vdd_fc 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out outfb vg filter_core
 
 * output load and next stage
 xload out vdd output_load
-xnext out p1 0 next_stage
+xnext out vcm p1 p2 0 next_stage
 
 * the next stage holds its last sample while p1 is low, which an operating point cannot know
 .nodeset v(xnext.hold)=0.8

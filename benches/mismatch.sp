@@ -20,7 +20,7 @@ rrst rst 0 1k
 xcore vdd 0 en vbe1 vbe2 ibias pb pc ptat_core
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
 xload out vdd output_load
-xnext out p1 0 next_stage
+xnext out vcm p1 p2 0 next_stage
 
 * unity feedback for the operating point only, open at any frequency of interest
 lfb out vg 1e9

@@ -29,7 +29,7 @@ ibias vdd ibias 1.5u
 
 xphase vdd_phase 0 en clk p1 p1e p2 p2e rst phase_gen
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
-xnext out p1 0 next_stage
+xnext out vcm p1 p2 0 next_stage
 
 * wire loads between blocks
 xwp1 p1 0 cparasitic c=30f

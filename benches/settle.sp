@@ -15,7 +15,7 @@ vvcm vcm_src 0 0.8
 rvcm vcm_src vcm 1k
 
 xdut vdd 0 en clk vcm out talus_channel
-xnext out xdut.p1 0 next_stage
+xnext out vcm xdut.p1 xdut.p2 0 next_stage
 
 * disabled levels of the phases as a first guess for the operating point
 .nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)=0 v(xdut.p2e)=0 v(xdut.rst)={vdd}

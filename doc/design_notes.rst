@@ -69,6 +69,12 @@ Supply coefficient on the extracted core
 
    With the 6 µA core drawn and both cores extracted, the supply bench reads 0.162 C/V at tt, 0.202 C/V at slow_cold and 0.136 C/V at fast_hot (one run a corner), within the architecture's 0.25 C/V at every corner. The dummies and the read point are as above; the core's branch current, its widths and its extraction changed between the two sets of figures, and which of these moved the coefficient was not measured.
 
+Converter
+---------
+
+Capacitor ratio from the plan's VBE slope
+   The plan set α near 10 from a VBE1 slope of about −1.8 mV/K. The alpha bench (a DC temperature sweep of the extracted core with the filter core held) reads dVBE1/dT = −1.160 mV/K and d(ΔVBE)/dT = 193.8 µV/K at 35 C at tt, so VBE1 + α·ΔVBE is flat at α = 5.99 (5.89 at slow_cold, 6.05 at fast_hot). The npn13G2 card's VBE of 703 mV at 5.9 µA and 35 C extrapolates to about 1.06 V at 0 K, not the 1.2 V that a slope of −1.8 mV/K assumes. α is therefore six units to one. The unit is 1/3 pF rather than 0.2 pF, so that α·C_u stays the 2 pF that the channel's rows put on OUT, and μ runs from 0.29 at 0 C to 0.37 at 70 C rather than 0.40 to 0.50. The conv bench converts at both ends of that range.
+
 Layout
 ------
 

@@ -80,7 +80,7 @@ PHASE_LEVELS = {
 FILTER = f"""xcore vdd 0 en vbe1 vbe2 ibias pb pc ptat_core
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
 xload out vdd output_load
-xnext out p1 0 next_stage
+xnext out vcm p1 p2 0 next_stage
 rheld {SAMPLE_NODE} vcm 1e12 noisy=0
 lfb out vg {INDUCTOR_H}
 """
