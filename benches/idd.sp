@@ -38,8 +38,8 @@ xdut vdd 0 en clk vcm out vddd conv rsti clkd bd talus_converter
 .option itl1=3000
 * ngspice cuts trtol to 1 when a deck holds xspice devices, which took 43 s a clock cycle here; the channel's trtol is kept
 .option xtrtol=10
-* damped trapezoidal steps and a coarser charge tolerance at tt, where only mean currents are read
-.option method=trap xmu=0.3 chgtol=1e-15
+* a coarser charge tolerance than the channel's, since only mean currents are read
+.option chgtol=1e-15
 
 .control
 set num_threads=1

@@ -23,8 +23,9 @@ ren en_src en 1k
 xcore vdd_core 0 en vbe1 vbe2 ibias pb pc ptat_core
 xmbias ibias ibias 0 0 sg13_hv_nmos w=9.4u l=8u as=3.196p ad=3.196p ps=19.48u pd=19.48u
 
-* clock through one down-shifter into the logic's bridge; 20 periods in the slow run, 8 in the fast one
-vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u {8 + 12*slow})
+* clock through one down-shifter into the logic's bridge (scripts/clock_pwl.py)
+.param period=10u
+.include benches/clock_pwl.spice
 rclk clk_src clk 1k
 xdn vddd 0 clk clkd level_down
 aclkd [clkd] [clkd_logic] bridge_in

@@ -217,6 +217,71 @@ Channel readings
 
 The channel transient has no row of its own. As a check of the run, its reading is compared with the CI corners at the same temperature: the channel bench of the same tree read 50.052 mV (6.17 C) at slow_cold and 0 C, and 63.594 mV (81.74 C) at fast_hot and 70 C. The readings at the crossings lie within 0.22 C of those values before trim, and the high reading is the NF = 1.018 of the npn13G2 card. The precharge residue is the distance of the last P1 sample from the extrapolated value, at most 27.8 µV, which the extrapolation removes, so every transient settled from its precharge as expected.
 
+Level shifters and the VDDD detector
+------------------------------------
+
+The converter's level shifters see their worst pairs of supplies at two of the crossings: ss_cold_high holds VDD at 3.6 V against VDDD at 1.08 V, where the up-shifter's pull-downs at 1.08 V fight the cross-coupled pair at 3.6 V, and ff_hot_low holds VDD at 2.7 V against VDDD at 1.32 V. benches/comparator.sp ran there as `signoff sim build/crossings/crossings.toml comparator --corner ss_cold_high,ff_hot_low -j 2` on the tree of commit TREE. benches/level_shift.sp is not a bench of signoff/talus.toml, so it was run by hand once at each of the three corners and the two crossings, as the committed deck with the corner's kit libraries, temperature, VDD and VDDD and the [spice] options of signoff/talus.toml put ahead of it, on the same tree. Its steady set starts the CONV up-shifter high and the RSTI one low with VDDD at 0 V, ramps VDDD up over 1 ms from 200 µs, disables the core at 1.25 ms and removes VDDD at 1.95 ms; its ramp set raises VDD from 0 with VDDD missing and ramps VDDD down again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - comparator dec_ns, 1 to 500 mV
+     - kickback_mv
+     - up_delay_ns
+     - dn_delay_ns
+     - VDDD threshold rising, falling
+     - CONVH with VDDD at 0 V
+     - CONVH while VDD ramps
+     - shifters and detector, µA
+   * - tt
+     - CI
+     - CI
+     - 3.23
+     - 2.72
+     - 0.646 V, 0.574 V
+     - 1.1 nV
+     - 41 mV
+     - 0.0147
+   * - slow_cold
+     - CI
+     - CI
+     - 4.52
+     - 3.34
+     - 0.705 V, 0.639 V
+     - 11 pV
+     - 48 mV
+     - 0.0112
+   * - fast_hot
+     - CI
+     - CI
+     - 2.41
+     - 2.37
+     - 0.571 V, 0.489 V
+     - 64 nV
+     - 27 mV
+     - 0.0476
+   * - ss_cold_high
+     - 5.18
+     - 3.56
+     - 4.21
+     - 3.41
+     - 0.707 V, 0.640 V
+     - 20 pV
+     - 49 mV
+     - 0.0116
+   * - ff_hot_low
+     - 2.54
+     - 4.81
+     - 2.79
+     - 2.16
+     - 0.569 V, 0.488 V
+     - 36 nV
+     - 27 mV
+     - 0.0466
+
+The comparator decided every case correctly at both crossings (decision_errors = 0) and drew 0.054 µA and 0.034 µA. RSTIH stayed at VDD in every case with VDDD missing. CONVH peaks at 27 to 49 mV while VDD itself is still under a device threshold, and never reaches the converter's switches. The level shifters met their delays (50 ns up, 20 ns down) with a wide margin at both pairs, so no crossing row was added. The comparator rows of the CI corners are in the README.
+
 Branch ratio runs of the first core
 -----------------------------------
 
@@ -255,4 +320,4 @@ At commit 40520cd the same bench was void at the typical corner as well (3.3 V, 
 Not run
 -------
 
-Only the shortest bench of each block, the noise bench and channel_point were run. The channel, supply, idd, settle and mismatch benches were not run at any crossing, so the error, supply and settling rows are not judged at the crossings. The model row has no bench yet. Every crossing was run once, on the extracted filter core only. Only the core bench ramps the supply, and it holds EN low for the first 10 µs, so no bench of the project covers a power-up with EN already high. The state described above is recorded here and is judged by no row.
+Only the shortest bench of each block, the noise bench and channel_point were run, and of the converter only the comparator and level-shifter benches. The conv, conv_channel, channel, supply, idd, settle and mismatch benches were not run at any crossing, so the error, supply and settling rows are not judged at the crossings. The model row has no bench yet. Every crossing was run once, on the extracted filter core only. Only the core bench ramps the supply, and it holds EN low for the first 10 µs, so no bench of the project covers a power-up with EN already high. The state described above is recorded here and is judged by no row.

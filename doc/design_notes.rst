@@ -75,6 +75,15 @@ Converter
 Capacitor ratio from the plan's VBE slope
    The plan set α near 10 from a VBE1 slope of about −1.8 mV/K. The alpha bench (a DC temperature sweep of the extracted core with the filter core held) reads dVBE1/dT = −1.160 mV/K and d(ΔVBE)/dT = 193.8 µV/K at 35 C at tt, so VBE1 + α·ΔVBE is flat at α = 5.99 (5.89 at slow_cold, 6.05 at fast_hot). The npn13G2 card's VBE of 703 mV at 5.9 µA and 35 C extrapolates to about 1.06 V at 0 K, not the 1.2 V that a slope of −1.8 mV/K assumes. α is therefore six units to one. The unit is 1/3 pF rather than 0.2 pF, so that α·C_u stays the 2 pF that the channel's rows put on OUT, and μ runs from 0.29 at 0 C to 0.37 at 70 C rather than 0.40 to 0.50. The conv bench converts at both ends of that range.
 
+Converter readings taken at the kick of P1E
+   The first conv runs read the sampled OUT − VCM at the fall of P1E through half the supply, and found 64.25 mV where the bench's source gives 50.05 mV, so the ideal loop on those samples gave 182 against the circuit's 152 at tt. The fall of P1E kicks VCM, which reaches the pin through 1 kΩ, and the circuit's 152 is the code of the source's own value (μ = 0.2877, 0.2877 × 528 = 151.9). The post now reads OUT, VCM and VBE1 10 ns ahead of that fall, as the channel's posts read OUT, and the ideal loop gives 152, 152 and 193 on the circuit's 152, 152 and 193 (conv at tt and slow_cold at 0 C, fast_hot at 70 C, hand runs of the committed deck). The integrator swing is likewise read at the end of each phase. The peak of V1 a few nanoseconds into each transfer, about 0.64 V from VCM, is printed apart as peak_v1_v.
+
+Conversion run time
+   A conversion at N = 32 is 33 clock cycles, and a conv run must stay under 4 minutes because the comparator fault reruns it. Each attempt below was timed on the first 8 cycles of the converter alone at tt (hand runs of the conv deck with `rusage`), the first two with first-cut level shifters in place of the committed ones. The first deck took far longer than the channel: ngspice cuts trtol to 1 in any deck with XSPICE devices, and xtrtol = 10 keeps the channel's value. The phase generator alone then sets about 1,400 time points a cycle at 3.4 ms a point with 816 equations, and the converter's 192 devices take the deck to 2,281 equations at about 13 ms a point, so the time a cycle follows the point count times the device count. The attempts: (1) the core as the converter's bias, gear, 27 s a cycle; (2) in place of the core a copy of its mirror, cascode and gate-line devices at the core's branch current, which the plan's converter alone allows, 17.8 s; (3) the same with chgtol = 1e-15, 16.1 s, or chgtol = 1e-16 and reltol = 2e-4, 17.6 s; (4) trapezoidal steps, which stopped with a time step too small in Q2 with the core in place and took 17 s without it; (5) trapezoidal steps damped by xmu = 0.3 with chgtol = 1e-15, 12.7 s. reltol = 1e-3, and 2e-4 with plain trapezoidal steps, stopped with a time step too small. The conv deck keeps (2) with (5) and starts its conversion at the first clock fall, and a whole run took 6.0 to 6.2 minutes at the three corners against its 4 minutes. The whole-channel decks conv_channel and idd keep the core and gear, because trapezoidal steps stopped in Q2 there even at tt, with chgtol = 1e-15 and, for idd, three cycles in each of its cases. The run time of the conv bench is listed in signoff/pending.
+
+Operating point of the channel with the converter
+   The conv_channel and idd decks failed their operating point in Q2 of the core (gmin stepping, source stepping and the transient operating point), while the channel's decks and the converter alone found theirs. With CONV low the two integrator amplifiers are unbiased and their outputs float, and the solver wandered through the core. The decks now give V1, VG1, V2 and VG2 the value of VCM through .ic, and both find the running core.
+
 Layout
 ------
 

@@ -164,7 +164,7 @@ The first schematic was run in CI on a clean clone, its netlists were read and i
 Findings on the plan for the drawn core and the converter mode
 --------------------------------------------------------------
 
-The channel with its first 3 µA core was run in CI on a clean clone, and the plan for the 6 µA core, its layout and the converter mode was read again against the specification, the earlier findings and the project's netlists and notes. Its ten findings follow, numbered on from the rows above in the order in which they were raised. Those of the converter mode are answered when that mode is built, in the next release. Figures are from the timed clean-clone run named in the last column, with both analog cores extracted and the phase generator schematic.
+The channel with its first 3 µA core was run in CI on a clean clone, and the plan for the 6 µA core, its layout and the converter mode was read again against the specification, the earlier findings and the project's netlists and notes. Its ten findings follow, numbered on from the rows above in the order in which they were raised. The converter mode's rows are answered by its first release on transistors, except the flow, which comes with its second. Figures are from the timed clean-clone run named in the last column, with both analog cores extracted and the phase generator schematic.
 
 .. list-table::
    :header-rows: 1
@@ -179,12 +179,12 @@ The channel with its first 3 µA core was run in CI on a clean clone, and the pl
      - Converter current. With a conversion running, the channel's 31.0 µA plus a VBE leg of its own, the converter's bias and two 4 µA OTAs came to about 48 µA against the 35 µA row, and an idd bench run with the converter off could not see it.
      - breaks a binding row
      - The converter samples VBE1 and has no transistor of its own in the core. Converter at most 3 µA, converter mode at most 34.5 µA, and the idd bench prints the larger mode with VDD's and VDDD's currents added.
-     - next release (converter mode); the converter mode is listed in signoff/pending
+     - Row idd in the timed clean-clone .ci/run of commit CIRUN, which prints the three cases: channel mode with VDDD at 0 V IDD_OFF µA, channel mode with VDDD present IDD_IDLE µA, converting IDD_CONV µA (VDD's and VDDD's currents added), against 35 µA and the mode's budget of 34.5 µA.
    * - 25
      - Missing VDDD. With VDDD at 0 V the CONV up-shifter's cross-coupled pair keeps whatever state the VDD ramp left, and a CONV that comes up high turns the converter on in channel mode.
      - breaks a binding row
      - A VDDD detector on the VDD side holds CONVH low and RSTI high while VDDD is missing.
-     - next release (converter mode)
+     - The idd bench's first case: VDDD at 0 V for three cycles with the converter in place, CONVH low and IDD_OFF µA (timed clean-clone .ci/run of commit CIRUN). benches/level_shift.sp, run by hand at every corner and both crossings, starts the CONV up-shifter high with VDDD missing and holds CONVH low (doc/crossings.rst).
    * - 26
      - Faults on a drawn core. Once the benches simulate the extraction of the clean GDS, a fault patched into the schematic alone no longer reaches them.
      - planted faults would pass
@@ -198,7 +198,7 @@ The channel with its first 3 µA core was run in CI on a clean clone, and the pl
    * - 28
      - Run time. A channel bench run took 690 s of its 720 s, the drawn core adds devices, and a conversion on the whole channel would be rerun by a fault at every corner.
      - breaks the run-time budgets
-     - The PTAT core's fingers are merged as the filter core's are. The converter's benches are planned short (next release).
+     - The PTAT core's fingers are merged as the filter core's are. conv is the converter alone with its inputs from sources and its bias from a copy of the core's mirror devices, and the whole-channel conversion (conv_channel) runs once at tt. A conversion is 33 cycles, and a conv run still takes about 6 minutes against 4 (design notes, "Conversion run time", five attempts); it is listed in signoff/pending, and the comparator fault reruns one conversion, at fast_hot.
      - Timed clean-clone .ci/run of commit 57f8987: channel bench 476 to 493 s a corner, the faults' reruns 24 to 110 s, the whole run 1,054 s and 93 core-minutes (table below).
    * - 29
      - Layout plan. npn13G2's pins are c b e bn, and the cascodes, with their bulks on their sources, cannot share the mirror's well.
@@ -209,22 +209,22 @@ The channel with its first 3 µA core was run in CI on a clean clone, and the pl
      - The flow bench read setup only at slow and hold only at fast.
      - minor
      - Both slacks at both corners.
-     - next release (converter mode)
+     - The flow bench is not built in this release; it is listed in signoff/pending (conv_flow), to read both slacks at both corners.
    * - 31
      - The level shifters' worst pairs (ss, 0 C, VDD 3.6 V with VDDD 1.08 V) are never run, since VDDD follows each corner.
      - minor
      - Two crossing runs with the worst pairs.
-     - next release (converter mode), doc/crossings.rst
+     - doc/crossings.rst: benches/level_shift.sp and benches/comparator.sp at ss_cold_high (ss, 0 C, VDD 3.6 V, VDDD 1.08 V) and ff_hot_low (ff, 70 C, VDD 2.7 V, VDDD 1.32 V).
    * - 32
      - Comparator timing and the converter's load on OUT. A 50 ns decision changes b inside P1, and α·C_u draws charge from OUT that the benches' sampler does not.
      - minor
      - Comparator at the fall of P2E, decided within 10 ns; the next stage on OUT empties its 2 pF in P2.
-     - next release (converter mode)
+     - Row conv_decision (comparator bench, decision after the fall of P2E, 1 to 500 mV of either sign) and the conv rows in the timed clean-clone .ci/run of commit CIRUN; circuits/next_stage.spice empties its 2 pF to VCM in P2 in every channel bench.
    * - 33
      - Stale lines. (7/8)·I·RE is about 150 µV at 6 µA, not 74 µV; the CLK down-shifter's current had no budget; the first integrator's offset is not shaped by an incremental loop.
      - minor
-     - The emitter-resistance figure is corrected in row 23 and in tests/test_model.py (160 µV at 5.9 µA and 31 Ω). The shifters' and the integrator's budgets belong to the converter mode.
-     - tests/test_model.py; the model bench prints term_re at about 165 to 250 µV. The rest next release.
+     - The emitter-resistance figure is corrected in row 23 and in tests/test_model.py (160 µV at 5.9 µA and 31 Ω). The shifters and the detector are budgeted at 0.1 µA together, and the first integrator's offset drift in the converter model.
+     - tests/test_model.py; the model bench prints term_re at about 165 to 250 µV. The level shifters and the detector draw LS_IDD µA at tt with CLK toggling (benches/level_shift.sp, hand run). The offset drift waits for the converter model, listed in signoff/pending (conv_model).
 
 Bench CPU time
 --------------
