@@ -53,10 +53,15 @@ rules: gds
 	$(PYTHON) scripts/check_wide_spacing.py build/gds/ptat_core.gds
 	$(PYTHON) scripts/check_matching.py build/gds/ptat_core.gds
 
+# the two drawn cores' configurations run beside the channel's on two cores each, their reports printed after it
 signoff: extract rtl
-	$(SIGNOFF) run -j $(JOBS) $(CORE_CONFIG)
-	$(SIGNOFF) run -j $(JOBS) $(PTAT_CONFIG)
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+	mkdir -p build/logs
+	$(SIGNOFF) run -j 2 $(CORE_CONFIG) > build/logs/filter_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run -j 2 $(PTAT_CONFIG) > build/logs/ptat_core.log 2>&1 & ptat=$$!; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG); talus=$$?; \
+	wait $$core; core=$$?; wait $$ptat; ptat=$$?; \
+	cat build/logs/filter_core.log build/logs/ptat_core.log; \
+	test $$talus -eq 0 -a $$core -eq 0 -a $$ptat -eq 0
 
 pending:
 	@echo "signoff/pending:"

@@ -54,6 +54,8 @@ xwen en 0 cparasitic c=40f
 
 .ic v(xphase.s)=0 v(xphase.seen)={vdd}
 .option rshunt=1e13
+* the integrators sit unbiased and open while convh is low; the faulted comparator's operating point failed until their nodes were given vcm
+.ic v(xconv.v1)=0.8 v(xconv.vg1)=0.8 v(xconv.v2)=0.8 v(xconv.vg2)=0.8
 * the converter's idle integrators and latches take more newton iterations than the default to an operating point
 .option itl1=3000
 * ngspice cuts trtol to 1 when a deck holds xspice devices, which took 43 s a clock cycle here; the channel's trtol is kept

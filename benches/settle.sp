@@ -17,8 +17,9 @@ rvcm vcm_src vcm 1k
 xdut vdd 0 en clk vcm out talus_channel
 xnext out vcm xdut.p1 xdut.p2 0 next_stage
 
-* disabled levels of the phases as a first guess for the operating point
-.nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)=0 v(xdut.p2e)=0 v(xdut.rst)={vdd}
+* disabled levels of the phases and the sampler's plate at vcm as a first guess for the operating point;
+* without the plate's guess the operating point failed in q2 at tt
+.nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)=0 v(xdut.p2e)=0 v(xdut.rst)={vdd} v(xnext.hold)=0.8
 
 * plates that float with their switches open get 10 TOhm to ground, which leaves the solution alone
 .option rshunt=1e13

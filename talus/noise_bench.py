@@ -76,12 +76,14 @@ PHASE_LEVELS = {
 
 # the released sampler leaves its plate on an off switch alone, and the operating point falls back to a
 # transient one, so a noiseless 1 Tohm resistor holds the plate at VCM, as a held sample would sit; with
-# 2 pF it is open above 0.1 Hz
+# 2 pF it is open above 0.1 Hz. The plate also starts from VCM, because the model bench's first held
+# operating point at slow_cold fell back to a transient one once the plate had its p2 switch to VCM.
 FILTER = f"""xcore vdd 0 en vbe1 vbe2 ibias pb pc ptat_core
 xfc vdd 0 en vbe1 vbe2 vcm ibias p1 p1e p2 p2e rst out out vg filter_core
 xload out vdd output_load
 xnext out vcm p1 p2 0 next_stage
 rheld {SAMPLE_NODE} vcm 1e12 noisy=0
+.nodeset v({SAMPLE_NODE})=0.8
 lfb out vg {INDUCTOR_H}
 """
 

@@ -1,6 +1,6 @@
 # talus-therm
 
-talus-therm is a bipolar temperature-sensing channel in IHP SG13G2 for a medical wearable patch. A self-biased PTAT core on npn13G2 produces ΔVBE at a 1:8 emitter ratio, a bottom-plate switched-capacitor first-order low-pass samples it and delivers it at OUT referred to VCM, and a transistor-level phase generator clocks the filter from a 100 kHz bench clock. Every block is sg13_hv on one 2.7 to 3.6 V supply. The output, read through the nominal slope (k/q)·ln 8 = 179.2 µV/K and trimmed at 0 C and 70 C, follows die temperature within the specification's ±1.5 C.
+talus-therm is a bipolar temperature-sensing channel in IHP SG13G2 for a medical wearable patch. A self-biased PTAT core on npn13G2 produces ΔVBE at a 1:8 emitter ratio, a bottom-plate switched-capacitor first-order low-pass samples it and delivers it at OUT referred to VCM, and a transistor-level phase generator clocks the filter from a 100 kHz bench clock. Every block is sg13_hv on one 2.7 to 3.6 V supply. The output, read through the nominal slope (k/q)·ln 8 = 179.2 µV/K and trimmed at 0 C and 70 C, follows die temperature within the specification's ±1.5 C. A converter mode behind the filter, a second-order incremental ΔΣ with its logic in SystemVerilog on a second 1.2 V supply, turns the reading into a 16-bit code (below, "Converter mode").
 
 The filter is the low-pass of Fig. 5 of Enz, Krummenacher and Boukhayma, "Simple Thermal Noise Estimation of OTA-based Switched-capacitor Filters", with α1 = α2 = 0.2 (C1 = C2 = 20 pF, C = 100 pF). Its thermal noise is designed with the Bode theorem extended to OTA-based circuits (Section III of that paper), and the noise bench checks the inspection of every switched capacitor against .noise runs with the switches held in each phase.
 
@@ -52,6 +52,42 @@ doc/channel_tt.png is drawn by `make plots` from the settle bench at tt of the C
 
 ![PTAT core layout](doc/ptat_core_layout.png)
 
+## Converter mode
+
+Behind the filter, a second-order incremental ΔΣ converter balances α·(V(OUT) − V(VCM)) against VBE1, as in the precision BJT sensors of Pertijs and Makinwa, and returns the fraction of ones
+
+    μ = α·ΔVBE / (VBE1 + α·ΔVBE),    T = A·μ − B
+
+as a 16-bit code after N = 32·2^NSEL clock cycles. α·C_u (six units of 1/3 pF, 2 pF) samples OUT against VCM and C_u samples VBE1 against VSS in every P1, so OUT and VBE1 carry the same charge whatever the bit is. In P2 the bit b picks which charge enters the first integrator, +α·C_u·(OUT − VCM) for b = 0 or −C_u·VBE1 for b = 1, and the other capacitor is emptied to VCM. The second integrator takes V1 without delay through C_u2 and in proportion through C_p, and a dynamic comparator decides b at the fall of P2E. The logic, rtl/conv_logic.sv, runs on its own supply VDDD, counts the bits into two cascaded accumulators and delivers RESULT and DONE. A and B come from the same two-point trim as the analog reading.
+
+α makes VBE1 + α·ΔVBE flat at mid-range. The alpha bench (a DC temperature sweep of the extracted core) reads dVBE1/dT = −1.160 mV/K and d(ΔVBE)/dT = 193.8 µV/K at 35 C at tt, so α = 5.99 (5.89 at slow_cold, 6.05 at fast_hot), and the converter uses six units to one. μ then runs from 0.288 at 0 C to 0.366 at 70 C, and one code step at N = 256 is 1/32,896 in μ, about 0.027 K.
+
+```
+   OUT - VCM --- alpha*C_u --+   both sample in every P1; in P2, b picks the charge that enters C_I1
+   VBE1 -------- C_u --------+-- VG1 -- conv_ota -- V1 -- C_u2, C_p -- VG2 -- conv_ota -- V2 -- comparator -- b
+                                                                                              (fall of P2E)  |
+   b, CLK ---- level_down ---- conv_logic (VDDD, d_cosim in Icarus) ---- RESULT[15:0], DONE                 |
+   CONV, RSTI -- level_up -- vddd_detect (CONVH low, RSTIH high while VDDD is missing) -- conv_bias, resets -+
+   PB, PC (ptat_core) -- conv_bias -- IB1, IB2
+```
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDDD | supply | 1.08 to 1.32 V | the converter logic's supply |
+| RSTN | input | VDDD logic | low clears the logic; CONV low, RSTI high, DONE and RESULT 0 |
+| START | input | VDDD logic | sampled at the falling edge of CLK; starts a conversion when idle, ignored during one |
+| NSEL[1:0] | input | VDDD logic | N = 32·2^NSEL cycles, 32 to 256 |
+| RESULT[15:0] | output | VDDD logic | the last code, Σ over n of Σ over k ≤ n of b_k, at most N(N + 1)/2 |
+| DONE | output | VDDD logic | high from the end of a conversion until the next one starts |
+
+A conversion starts at the first falling edge of CLK at which START is high: CONV rises and RSTI stays high for one cycle, which empties both integrators in that cycle's P1 and holds b at 0. The bits of the next N falling edges are counted, the first of them the 0 held by RSTI, and at the last one RESULT is loaded, DONE rises and CONV falls. The logic samples b at the falling edge of CLK, midway between two decisions. A detector of VDDD on the VDD side, biased from the core's mirror line, holds CONVH low and RSTIH high while VDDD is under about 0.6 V, so a missing or late VDDD never turns the converter on.
+
+One conversion at tt of the converter alone, at both ends of the channel's range: `make conv` (about 6 minutes, two runs side by side). The logic bench alone: `make rtl` and `python3 -m talus.logic_bench`.
+
+Converter results from the same run (conv and conv_channel are schematics of the converter's blocks with the phase generator schematic; conv_channel holds both cores extracted):
+
+CONV_RESULTS
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind, from the repository's root:
@@ -63,7 +99,7 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk` by default), Python 3 with the klayout module (its other packages, gdstk among them, are listed in requirements.txt and installed by make), Magic and Netgen for signoff's extraction and LVS, and `signoff`, the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. signoff runs at most six benches side by side (`JOBS` in the Makefile), because more transients at once slow each other down on this machine's cores.
 
-One bench at one corner while designing: `make bench BENCH=loop CORNER=slow_cold`. `make gds` writes build/gds/filter_core.gds and build/gds/ptat_core.gds, which are never committed, and `make extract` writes Magic's netlists of both with identical fingers merged (build/merged/), which every bench of signoff/talus.toml simulates. `make crossings` runs the shortest bench of each block and one channel transient at the corner crossings of doc/crossings.rst. The gm/ID tables in sizing/ are regenerated by `make tables`, `make plots` runs the settle bench at tt and draws doc/channel_tt.png from it (it installs matplotlib, which nothing else uses), and `make layout-plot` draws doc/filter_core_layout.png and doc/ptat_core_layout.png from the GDS.
+One bench at one corner while designing: `make bench BENCH=loop CORNER=slow_cold`. `make rtl` compiles the converter logic for d_cosim into build/rtl/, which every converter deck loads. `make gds` writes build/gds/filter_core.gds and build/gds/ptat_core.gds, which are never committed, and `make extract` writes Magic's netlists of both with identical fingers merged (build/merged/), which every bench of signoff/talus.toml simulates. `make crossings` runs the shortest bench of each block and one channel transient at the corner crossings of doc/crossings.rst. The gm/ID tables in sizing/ are regenerated by `make tables`, `make plots` runs the settle bench at tt and draws doc/channel_tt.png from it (it installs matplotlib, which nothing else uses), and `make layout-plot` draws doc/filter_core_layout.png and doc/ptat_core_layout.png from the GDS.
 
 ## Ports
 
@@ -82,12 +118,13 @@ The reading is T = (V(OUT) − V(VCM))/((k/q)·ln 8) − 273.15 C. It reads seve
 
 | Path | Contents |
 |---|---|
-| circuits/ | one subcircuit a file: ptat_core, ota, sc_network, filter_core, phase_gen, output_load, the top level talus_channel, and next_stage, the following stage's sampler that every bench puts on OUT |
+| circuits/ | one subcircuit a file: ptat_core, ota, sc_network, filter_core, phase_gen, output_load, the top level talus_channel, and next_stage, the following stage's sampler that every channel bench puts on OUT; the converter's conv_network, conv_ota, conv_bias, comparator, level_down, level_up and vddd_detect, their assembly converter, and talus_converter, the channel with the converter in place of the next stage |
+| rtl/ | conv_logic.sv, the converter's control and decimator, and conv_logic_cosim.sv, its wrapper with one input and one output vector for d_cosim |
 | layout/ | filter_core.py and ptat_core.py, the gdstk scripts that draw the two analog cores from the kit's PCells and, for the npn13G2, the kit's fixed cell |
-| benches/ | the ngspice decks of the benches; channel_fixture.spice, the channel with its sources that the channel, channel_point and clock decks and the model bench share; and clock_pwl.spice, its clock, written by scripts/clock_pwl.py |
-| talus/ | measurement code: reading and trim, P1 sampling and extrapolation, start-up, loop gain by double injection, the Bode inspection, the noise bench, the model of error and noise (model.py) and the model bench that compares it with the transistors |
+| benches/ | the ngspice decks of the benches, conv_logic_cosim.spice the logic with its bridges at VDDD levels for the converter's decks; channel_fixture.spice, the channel with its sources that the channel, channel_point and clock decks and the model bench share; and clock_pwl.spice, its clock, written by scripts/clock_pwl.py |
+| talus/ | measurement code: reading and trim, P1 sampling and extrapolation, start-up, loop gain by double injection, the Bode inspection, the noise bench, the model of error and noise (model.py) and the model bench that compares it with the transistors, the converter's ideal loop (conv_loop.py), the posts of its benches and the logic bench |
 | scripts/ | the LU.b, wide-metal spacing and matching scripts, the plot and datasheet scripts, merge_fingers.py (identical extracted fingers written once with m), clock_pwl.py (the channel decks' clock) and crossings_config.py (the crossings' configuration) |
 | sizing/ | the gm/ID sweep and the tables it writes |
 | signoff/ | the three configurations, their locked limits and the pending list |
 | doc/ | design review, design notes, the crossings table and plots |
-| tests/ | unit tests; cases/ holds the inputs written here and the generator of the rule scripts' GDS cases, faults/ the planted faults |
+| tests/ | unit tests; cases/ holds the inputs written here (the logic bench's cases are written by scripts/conv_cases.py from the ideal loop), logic/ the Icarus benches of conv_logic, faults/ the planted faults |
