@@ -60,8 +60,8 @@ xwen en 0 cparasitic c=40f
 .option itl1=3000
 * ngspice cuts trtol to 1 when a deck holds xspice devices, which took 43 s a clock cycle here; the channel's trtol is kept
 .option xtrtol=10
-* damped trapezoidal steps and a coarser charge tolerance, for a conversion within the bench's run time
-.option method=trap xmu=0.3 chgtol=1e-15
+* a coarser charge tolerance than the channel's, for a conversion within the bench's run time
+.option chgtol=1e-15
 
 .control
 set num_threads=1

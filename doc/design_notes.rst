@@ -79,10 +79,13 @@ Converter readings taken at the kick of P1E
    The first conv runs read the sampled OUT − VCM at the fall of P1E through half the supply, and found 64.25 mV where the bench's source gives 50.05 mV, so the ideal loop on those samples gave 182 against the circuit's 152 at tt. The fall of P1E kicks VCM, which reaches the pin through 1 kΩ, and the circuit's 152 is the code of the source's own value (μ = 0.2877, 0.2877 × 528 = 151.9). The post now reads OUT, VCM and VBE1 10 ns ahead of that fall, as the channel's posts read OUT, and the ideal loop gives 152, 152 and 193 on the circuit's 152, 152 and 193 (conv at tt and slow_cold at 0 C, fast_hot at 70 C, hand runs of the committed deck). The integrator swing is likewise read at the end of each phase. The peak of V1 a few nanoseconds into each transfer, about 0.64 V from VCM, is printed apart as peak_v1_v.
 
 Conversion run time
-   A conversion at N = 32 is 33 clock cycles, and a conv run must stay under 4 minutes because the comparator fault reruns it. Each attempt below was timed on the first 8 cycles of the converter alone at tt (hand runs of the conv deck with `rusage`), the first two with first-cut level shifters in place of the committed ones. The first deck took far longer than the channel: ngspice cuts trtol to 1 in any deck with XSPICE devices, and xtrtol = 10 keeps the channel's value. The phase generator alone then sets about 1,400 time points a cycle at 3.4 ms a point with 816 equations, and the converter's 192 devices take the deck to 2,281 equations at about 13 ms a point, so the time a cycle follows the point count times the device count. The attempts: (1) the core as the converter's bias, gear, 27 s a cycle; (2) in place of the core a copy of its mirror, cascode and gate-line devices at the core's branch current, which the plan's converter alone allows, 17.8 s; (3) the same with chgtol = 1e-15, 16.1 s, or chgtol = 1e-16 and reltol = 2e-4, 17.6 s; (4) trapezoidal steps, which stopped with a time step too small in Q2 with the core in place and took 17 s without it; (5) trapezoidal steps damped by xmu = 0.3 with chgtol = 1e-15, 12.7 s. reltol = 1e-3, and 2e-4 with plain trapezoidal steps, stopped with a time step too small. The conv deck keeps (2) with (5) and starts its conversion at the first clock fall, and a whole run took 6.0 to 6.2 minutes at the three corners against its 4 minutes. The whole-channel decks conv_channel and idd keep the core and gear, because trapezoidal steps stopped in Q2 there even at tt, with chgtol = 1e-15 and, for idd, three cycles in each of its cases. The run time of the conv bench is listed in signoff/pending.
+   A conversion at N = 32 is 33 clock cycles, and a conv run must stay under 4 minutes because the comparator fault reruns it. Each attempt below was timed on the first 8 cycles of the converter alone at tt (hand runs of the conv deck with `rusage`), the first two with first-cut level shifters in place of the committed ones. The first deck took far longer than the channel: ngspice cuts trtol to 1 in any deck with XSPICE devices, and xtrtol = 10 keeps the channel's value. The phase generator alone then sets about 1,400 time points a cycle at 3.4 ms a point with 816 equations, and the converter's 192 devices take the deck to 2,281 equations at about 13 ms a point, so the time a cycle follows the point count times the device count. The attempts: (1) the core as the converter's bias, gear, 27 s a cycle; (2) in place of the core a copy of its mirror, cascode and gate-line devices at the core's branch current, which the plan's converter alone allows, 17.8 s; (3) the same with chgtol = 1e-15, 16.1 s, or chgtol = 1e-16 and reltol = 2e-4, 17.6 s; (4) trapezoidal steps, which stopped with a time step too small in Q2 with the core in place and took 17 s without it; (5) trapezoidal steps damped by xmu = 0.3 with chgtol = 1e-15, 12.7 s. reltol = 1e-3, and 2e-4 with plain trapezoidal steps, stopped with a time step too small. With (2) and (5) and the conversion started at the first clock fall, a whole run took 6.0 to 6.2 minutes at the three corners, but once the integrators were started at VCM (below, "Operating point of the channel with the converter") the CI run of commit a48a8cd stopped with a time step too small at tt and slow_cold 190 µs into the record, as did xmu = 0.5. (6) Gear with chgtol = 1e-15 and the integrators started at VCM took 4.9 minutes for the whole run at tt (hand run of that CI run's deck), faster than (5) because the unbiased integrators no longer float before the conversion. The conv deck keeps (2) and (6), against its 4 minutes. The whole-channel decks conv_channel and idd keep the core and gear, because trapezoidal steps stopped in Q2 there even at tt, with chgtol = 1e-15 and, for idd, three cycles in each of its cases. The run time of the conv bench is listed in signoff/pending.
 
 Operating point of the channel with the converter
-   The conv_channel and idd decks failed their operating point in Q2 of the core (gmin stepping, source stepping and the transient operating point), while the channel's decks and the converter alone found theirs. With CONV low the two integrator amplifiers are unbiased and their outputs float, and the solver wandered through the core. The decks now give V1, VG1, V2 and VG2 the value of VCM through .ic, and both find the running core.
+   The conv_channel and idd decks failed their operating point in Q2 of the core (gmin stepping, source stepping and the transient operating point), while the channel's decks and the converter alone found theirs, and in the CI run of commit d0bb1eb the conv deck with the comparator fault planted failed its own at fast_hot, so the fault caught nothing. With CONV low the two integrator amplifiers are unbiased and their outputs float. The decks now give V1, VG1, V2 and VG2 the value of VCM through .ic, and each finds its operating point (hand runs of the three decks, the faulted one from that CI run).
+
+Sampler plate after it was emptied to VCM
+   Once the next stage empties its 2 pF to VCM in P2, two operating points of the CI run of commit d0bb1eb failed in Q2: the settle deck at tt (EN low, every phase low, the plate on two off switches) and the model bench's first held operating point at slow_cold (P2 held, the plate on its VCM switch), which fell back to a transient one. The same decks found their operating points with the plate given VCM as a first guess (.nodeset), and the model deck also with itl1 = 2000 (hand runs of the CI run's decks). The settle deck and the held netlist of the noise and model benches now carry the guess.
 
 Layout
 ------

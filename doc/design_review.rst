@@ -198,7 +198,7 @@ The channel with its first 3 µA core was run in CI on a clean clone, and the pl
    * - 28
      - Run time. A channel bench run took 690 s of its 720 s, the drawn core adds devices, and a conversion on the whole channel would be rerun by a fault at every corner.
      - breaks the run-time budgets
-     - The PTAT core's fingers are merged as the filter core's are. conv is the converter alone with its inputs from sources and its bias from a copy of the core's mirror devices, and the whole-channel conversion (conv_channel) runs once at tt. A conversion is 33 cycles, and a conv run still takes about 6 minutes against 4 (design notes, "Conversion run time", five attempts); it is listed in signoff/pending, and the comparator fault reruns one conversion, at fast_hot.
+     - The PTAT core's fingers are merged as the filter core's are. conv is the converter alone with its inputs from sources and its bias from a copy of the core's mirror devices, and the whole-channel conversion (conv_channel) runs once at tt. A conversion is 33 cycles, and a conv run still takes about 5 minutes against 4 (design notes, "Conversion run time", five attempts); it is listed in signoff/pending, and the comparator fault reruns one conversion, at fast_hot.
      - Timed clean-clone .ci/run of commit 57f8987: channel bench 476 to 493 s a corner, the faults' reruns 24 to 110 s, the whole run 1,054 s and 93 core-minutes (table below).
    * - 29
      - Layout plan. npn13G2's pins are c b e bn, and the cascodes, with their bulks on their sources, cannot share the mirror's well.
