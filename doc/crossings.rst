@@ -220,7 +220,7 @@ The channel transient has no row of its own. As a check of the run, its reading 
 Level shifters and the VDDD detector
 ------------------------------------
 
-The converter's level shifters see their worst pairs of supplies at two of the crossings: ss_cold_high holds VDD at 3.6 V against VDDD at 1.08 V, where the up-shifter's pull-downs at 1.08 V fight the cross-coupled pair at 3.6 V, and ff_hot_low holds VDD at 2.7 V against VDDD at 1.32 V. benches/comparator.sp ran there as `signoff sim build/crossings/crossings.toml comparator --corner ss_cold_high,ff_hot_low -j 2` on the tree of commit TREE. benches/level_shift.sp is not a bench of signoff/talus.toml, so it was run by hand once at each of the three corners and the two crossings, as the committed deck with the corner's kit libraries, temperature, VDD and VDDD and the [spice] options of signoff/talus.toml put ahead of it, on the same tree. Its steady set starts the CONV up-shifter high and the RSTI one low with VDDD at 0 V, ramps VDDD up over 1 ms from 200 µs, disables the core at 1.25 ms and removes VDDD at 1.95 ms; its ramp set raises VDD from 0 with VDDD missing and ramps VDDD down again.
+The converter's level shifters see their worst pairs of supplies at two of the crossings: ss_cold_high holds VDD at 3.6 V against VDDD at 1.08 V, where the up-shifter's pull-downs at 1.08 V fight the cross-coupled pair at 3.6 V, and ff_hot_low holds VDD at 2.7 V against VDDD at 1.32 V. benches/comparator.sp ran there as `signoff sim build/crossings/crossings.toml comparator --corner ss_cold_high,ff_hot_low -j 2` on the tree of commit d0bb1eb. benches/level_shift.sp is not a bench of signoff/talus.toml, so it was run by hand once at each of the three corners and the two crossings, as the committed deck with the corner's kit libraries, temperature, VDD and VDDD and the [spice] options of signoff/talus.toml put ahead of it, on the same tree. Its steady set starts the CONV up-shifter high and the RSTI one low with VDDD at 0 V, ramps VDDD up over 1 ms from 200 µs, disables the core at 1.25 ms and removes VDDD at 1.95 ms; its ramp set raises VDD from 0 with VDDD missing and ramps VDDD down again.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +235,8 @@ The converter's level shifters see their worst pairs of supplies at two of the c
      - CONVH while VDD ramps
      - shifters and detector, µA
    * - tt
-     - CI
-     - CI
+     - 3.21
+     - 4.20
      - 3.23
      - 2.72
      - 0.646 V, 0.574 V
@@ -244,8 +244,8 @@ The converter's level shifters see their worst pairs of supplies at two of the c
      - 41 mV
      - 0.0147
    * - slow_cold
-     - CI
-     - CI
+     - 5.04
+     - 3.05
      - 4.52
      - 3.34
      - 0.705 V, 0.639 V
@@ -253,8 +253,8 @@ The converter's level shifters see their worst pairs of supplies at two of the c
      - 48 mV
      - 0.0112
    * - fast_hot
-     - CI
-     - CI
+     - 2.56
+     - 5.46
      - 2.41
      - 2.37
      - 0.571 V, 0.489 V
@@ -280,7 +280,7 @@ The converter's level shifters see their worst pairs of supplies at two of the c
      - 27 mV
      - 0.0466
 
-The comparator decided every case correctly at both crossings (decision_errors = 0) and drew 0.054 µA and 0.034 µA. RSTIH stayed at VDD in every case with VDDD missing. CONVH peaks at 27 to 49 mV while VDD itself is still under a device threshold, and never reaches the converter's switches. The level shifters met their delays (50 ns up, 20 ns down) with a wide margin at both pairs, so no crossing row was added. The comparator rows of the CI corners are in the README.
+The comparator decided every case correctly at both crossings (decision_errors = 0) and drew 0.054 µA and 0.034 µA. RSTIH stayed at VDD in every case with VDDD missing. CONVH peaks at 27 to 49 mV while VDD itself is still under a device threshold, and never reaches the converter's switches. The level shifters met their delays (50 ns up, 20 ns down) with a wide margin at both pairs, so no crossing row was added. The comparator figures at tt, slow_cold and fast_hot are from the CI run of commit d0bb1eb, which ran the comparator bench at those corners.
 
 Branch ratio runs of the first core
 -----------------------------------

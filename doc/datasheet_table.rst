@@ -1,9 +1,9 @@
 .. This file is written by scripts/datasheet.py from build/signoff/talus and build/signoff/filter_core; make datasheet writes it again.
 
-.. |run| replace:: the timed clean-clone CI run of commit 57f8987
-.. |core_run| replace:: the timed clean-clone CI run of commit 57f8987
+.. |run| replace:: the timed clean-clone .ci/run of commit c4ed450
+.. |core_run| replace:: the timed clean-clone .ci/run of commit c4ed450
 
-The figures below come from the timed clean-clone CI run of commit 57f8987, as `signoff run` printed them into build/signoff/talus/spec (table.md and values.csv). That run ended SIGNOFF PASS. Its decks hold filter_core (extracted by the project), phase_gen (schematic), ptat_core (extracted by the project). The corners are tt (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, 0 C, res wcs, cap wcs, hbt wcs), fast_hot (ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs). Min and Max are taken over the three corners, and Typ is the typical corner, or the mean of the samples at tt for the mismatch rows. The channel bench sets its own five temperatures at every corner, and the noise bench runs at 70 C at every corner, because its rows fix that temperature.
+The figures below come from the timed clean-clone .ci/run of commit c4ed450, as `signoff run` printed them into build/signoff/talus/spec (table.md and values.csv). That run ended SIGNOFF PASS. Its decks hold comparator (schematic), conv_bias (schematic), conv_network (schematic), conv_ota (schematic), filter_core (extracted by the project), level_down (schematic), level_up (schematic), phase_gen (schematic), ptat_core (extracted by the project), vddd_detect (schematic). The corners are tt (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, 0 C, res wcs, cap wcs, hbt wcs), fast_hot (ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs). Min and Max are taken over the three corners, and Typ is the typical corner, or the mean of the samples at tt for the mismatch rows. The channel bench sets its own five temperatures at every corner, and the noise bench runs at 70 C at every corner, because its rows fix that temperature.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,22 @@ The figures below come from the timed clean-clone CI run of commit 57f8987, as `
      - Status
    * - Error after two-point trim, 0 to 70 C, typical corner
      - at most 1.5
-     - 0.20172
+     - 0.20197
      - not run
      - not run
-     - 0.20172
-     - 0.20172
-     - 0.20172
+     - 0.20197
+     - 0.20197
+     - 0.20197
      - C
      - met on the schematic
    * - Error after two-point trim, 0 to 70 C, every corner
      - at most 1.5
-     - 0.20172
-     - 0.19771
-     - 0.204
-     - 0.19771
-     - 0.20172
-     - 0.204
+     - 0.20197
+     - 0.19794
+     - 0.20428
+     - 0.19794
+     - 0.20197
+     - 0.20428
      - C
      - met on the schematic
    * - Error after two-point trim, 0 to 70 C, every mismatch sample
@@ -51,12 +51,12 @@ The figures below come from the timed clean-clone CI run of commit 57f8987, as `
      - met
    * - Error after two-point trim, stretch
      - at most 0.75
-     - 0.20172
-     - 0.19771
-     - 0.204
-     - 0.19771
-     - 0.20172
-     - 0.204
+     - 0.20197
+     - 0.19794
+     - 0.20428
+     - 0.19794
+     - 0.20197
+     - 0.20428
      - C
      - met on the schematic (stretch)
    * - Error after two-point trim over mismatch, stretch
@@ -101,52 +101,52 @@ The figures below come from the timed clean-clone CI run of commit 57f8987, as `
      - met
    * - Phase 2 .noise against the Bode value
      - at most 20
-     - 4.0602
-     - 3.8261
-     - 4.2428
-     - 3.8261
-     - 4.0602
-     - 4.2428
+     - 4.0601
+     - 3.8258
+     - 4.2427
+     - 3.8258
+     - 4.0601
+     - 4.2427
      - %
      - met
    * - Supply sensitivity, 2.7 to 3.6 V
      - at most 0.5
-     - 0.16194
-     - 0.20228
-     - 0.13595
-     - 0.13595
-     - 0.16194
-     - 0.20228
+     - 0.16192
+     - 0.20206
+     - 0.13598
+     - 0.13598
+     - 0.16192
+     - 0.20206
      - C/V
      - met on the schematic
    * - Supply current at 3.3 V and 27 C
      - at most 35
-     - 30.867
+     - 33.109
      - not run
      - not run
-     - 30.867
-     - 30.867
-     - 30.867
+     - 33.109
+     - 33.109
+     - 33.109
      - µA
      - met on the schematic
    * - PTAT core start-up from enable
      - at most 1000
-     - 8.778
-     - 11.132
-     - 8.8155
-     - 8.778
-     - 8.778
-     - 11.132
+     - 8.7802
+     - 11.133
+     - 8.8203
+     - 8.7802
+     - 8.7802
+     - 11.133
      - µs
      - met on the schematic
    * - Output within 0.1 C of its final value after enable, 100 kHz clock
      - at most 1000
-     - 464.41
-     - 484.33
-     - 453.92
-     - 453.92
-     - 464.41
-     - 484.33
+     - 454.66
+     - 484.25
+     - 453.81
+     - 453.81
+     - 454.66
+     - 484.25
      - µs
      - met on the schematic
    * - OTA phase margin in the transfer phase with its real load
@@ -161,12 +161,12 @@ The figures below come from the timed clean-clone CI run of commit 57f8987, as `
      - met
    * - Model against transistors on output temperature
      - at most 0.5
-     - 0.050574
-     - 0.0019273
-     - 0.059955
-     - 0.0019273
-     - 0.050574
-     - 0.059955
+     - 0.050498
+     - 0.0015422
+     - 0.05995
+     - 0.0015422
+     - 0.050498
+     - 0.05995
      - C
      - met on the schematic
    * - Phase generator sequence check: overlaps, early-phase order, reset and first phase
@@ -181,20 +181,110 @@ The figures below come from the timed clean-clone CI run of commit 57f8987, as `
      - met on the schematic
    * - Reading shift for +-10 % of clock, 90 and 110 kHz against 100 kHz
      - at most 0.1
-     - 0.017221
-     - 0.066453
-     - 0.007216
-     - 0.007216
-     - 0.017221
-     - 0.066453
+     - 0.017382
+     - 0.066502
+     - 0.007775
+     - 0.007775
+     - 0.017382
+     - 0.066502
      - C
      - met on the schematic
+   * - Converter code against the ideal loop on the same inputs, n = 32, the channel's reading at 0 C
+     - at most 1
+     - 0
+     - not run
+     - not run
+     - 0
+     - 0
+     - 0
+     - steps
+     - met on the schematic
+   * - Converter code against the ideal loop, n = 32, the channel's reading at 0 C
+     - at most 1
+     - not run
+     - 0
+     - not run
+     - 0
+     - not run
+     - 0
+     - steps
+     - met on the schematic
+   * - Converter code against the ideal loop, n = 32, the channel's reading at 70 C
+     - at most 1
+     - not run
+     - not run
+     - 0
+     - 0
+     - not run
+     - 0
+     - steps
+     - met on the schematic
+   * - Largest integrator state about VCM during a conversion, both integrators, the reading at 0 C
+     - at most 0.5
+     - 0.16357
+     - not run
+     - not run
+     - 0.16357
+     - 0.16357
+     - 0.16357
+     - V
+     - met on the schematic
+   * - Largest integrator state about VCM during a conversion, the reading at 0 C
+     - at most 0.5
+     - not run
+     - 0.16303
+     - not run
+     - 0.16303
+     - not run
+     - 0.16303
+     - V
+     - met on the schematic
+   * - Largest integrator state about VCM during a conversion, the reading at 70 C
+     - at most 0.5
+     - not run
+     - not run
+     - 0.24763
+     - 0.24763
+     - not run
+     - 0.24763
+     - V
+     - met on the schematic
+   * - Channel and converter: code against the ideal loop on the output and VBE1 that the run sampled
+     - at most 1
+     - 1
+     - not run
+     - not run
+     - 1
+     - 1
+     - 1
+     - steps
+     - met on the schematic
+   * - Logic bench against the ideal loop's bitstreams and codes
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - 0
+     - 0
+     - 0
+     - —
+     - met
+   * - Logic reset test: outputs that are X or Z after reset
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - 0
+     - 0
+     - 0
+     - —
+     - met
 
-These rows were not met in the timed clean-clone CI run of commit 57f8987:
+These rows were not met in the timed clean-clone .ci/run of commit c4ed450:
 
 - Output noise at 70 C, Bode estimate, stretch: 0.089535 C at tt temp=70, 0.088209 C at slow_cold temp=70, 0.091109 C at fast_hot temp=70, against at most 0.05 C (missed (stretch)). It is a stretch row and gates nothing.
 
-The filter core's own configuration was run in the timed clean-clone CI run of commit 57f8987 (build/signoff/filter_core), which ended SIGNOFF PASS. Its decks hold filter_core (extracted by Magic).
+The filter core's own configuration was run in the timed clean-clone .ci/run of commit c4ed450 (build/signoff/filter_core), which ended SIGNOFF PASS. Its decks hold filter_core (extracted by Magic).
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +311,7 @@ The filter core's own configuration was run in the timed clean-clone CI run of c
      - deg
      - met
 
-Every row of this configuration was met in the timed clean-clone CI run of commit 57f8987.
+Every row of this configuration was met in the timed clean-clone .ci/run of commit c4ed450.
 
 Further figures printed by the benches of the same runs follow, each by its bench and its name, which ends in its unit. They have no row of their own. The clock bench reads the settled output at 90, 100 and 110 kHz from a precharge at the corner's temperature and supply, and the loop figures come from the filter core's configuration.
 
@@ -252,39 +342,39 @@ Further figures printed by the benches of the same runs follow, each by its benc
      - 63.618
    * - ``channel.raw_error_c``
      - 11.859
-     - 11.877
+     - 11.879
      - 11.743
      - 11.743
      - 11.859
-     - 11.877
+     - 11.879
    * - ``clock.reading_90khz_c``
      - 35.159
-     - 6.2027
+     - 6.2026
      - 81.736
-     - 6.2027
+     - 6.2026
      - 35.159
      - 81.736
    * - ``clock.reading_100khz_c``
      - 35.157
      - 6.1708
-     - 81.744
+     - 81.743
      - 6.1708
      - 35.157
-     - 81.744
+     - 81.743
    * - ``clock.reading_110khz_c``
      - 35.14
      - 6.1043
-     - 81.744
+     - 81.745
      - 6.1043
      - 35.14
-     - 81.744
+     - 81.745
    * - ``supply.shift_c``
-     - 0.14575
-     - 0.18205
-     - 0.12235
-     - 0.12235
-     - 0.14575
-     - 0.18205
+     - 0.14572
+     - 0.18185
+     - 0.12238
+     - 0.12238
+     - 0.14572
+     - 0.18185
    * - ``noise.noise_uv_est``
      - 16.044
      - 15.806
@@ -356,26 +446,26 @@ Further figures printed by the benches of the same runs follow, each by its benc
      - 1.4737
      - 1.8838
    * - ``settle.final_mv``
-     - 55.246
+     - 55.259
      - 50.052
      - 63.594
      - 50.052
-     - 55.246
+     - 55.259
      - 63.594
    * - ``phases.gap_ns``
-     - 21.326
-     - 25.859
-     - 18.002
-     - 18.002
-     - 21.326
-     - 25.859
+     - 21.322
+     - 25.855
+     - 17.999
+     - 17.999
+     - 21.322
+     - 25.855
    * - ``phases.lead_ns``
-     - 7.4349
-     - 8.9981
-     - 6.3851
-     - 6.3851
-     - 7.4349
-     - 8.9981
+     - 7.4373
+     - 9.0066
+     - 6.3856
+     - 6.3856
+     - 7.4373
+     - 9.0066
    * - ``loop.gain_db``
      - 85.257
      - 85.084
@@ -384,11 +474,11 @@ Further figures printed by the benches of the same runs follow, each by its benc
      - 85.257
      - 85.257
    * - ``loop.ugf_hz``
-     - 2.3611e+05
+     - 2.361e+05
      - 2.0825e+05
      - 2.625e+05
      - 2.0825e+05
-     - 2.3611e+05
+     - 2.361e+05
      - 2.625e+05
    * - ``loop.pm_hold_deg``
      - 87.913
@@ -398,9 +488,9 @@ Further figures printed by the benches of the same runs follow, each by its benc
      - 87.913
      - 87.919
    * - ``loop.ugf_hold_hz``
-     - 3.2381e+05
+     - 3.238e+05
      - 2.9165e+05
-     - 3.5278e+05
+     - 3.5277e+05
      - 2.9165e+05
-     - 3.2381e+05
-     - 3.5278e+05
+     - 3.238e+05
+     - 3.5277e+05
