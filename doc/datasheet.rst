@@ -138,7 +138,7 @@ The output noise of the noise row is the sum in variance of two parts at 70 C.
    * - direct
      - the noise that the next stage's sampler takes from OUT at the end of P1, without the sampler's own switch and capacitor noise, which belong to the next stage (Eq. 10 on the sampling capacitor in the P1 state)
 
-The row reads the total through the nominal slope in C rms. Flicker noise is not part of the Bode estimate. It is printed apart, as the .noise at OUT in the P1 state from 0.1 Hz to the filter band (CLK·ln(1 + α)/2π, about 2.9 kHz), and is not counted in the row.
+The row reads the total through the nominal slope in C rms. Flicker noise is not part of the Bode estimate. It is printed apart, as the .noise at OUT in the P1 state from 0.1 Hz to the filter band (CLK·ln(1 + α)/2π, about 2.9 kHz), and is not counted in the row. That figure is the OTA's flicker at OUT with the switches held in P1. The reading takes the OTA's low-frequency noise with the gain 1 + C1/C2 of its offset and carries the core's ΔVBE flicker as well, so the flicker in the reading is larger than the printed figure.
 
 Typical performance curves
 --------------------------
