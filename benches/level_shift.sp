@@ -46,14 +46,15 @@ xdet vdd_det 0 vddd pb conv rsti convh rstih vddd_detect
 * ramp set, slow run: vdd from 0 to its value in 20 us with vddd missing, vddd up at 100 us and a 1 ms
 * ramp down from 300 us; conv follows vddd
 vsupr vddr 0 pwl(0 {(1 - slow)*vdd} 20u {vdd})
+vlsr vddr vddr_ls 0
 vsupdr vdddr_src 0 pwl(0 0 100u 0 110u {vddd} 300u {vddd} 1.3m 0)
 rsupdr vdddr_src vdddr 1
 xcorer vddr 0 vddr vbe1r vbe2r ibiasr pbr pcr ptat_core
 xmbiasr ibiasr ibiasr 0 0 sg13_hv_nmos w=9.4u l=8u as=3.196p ad=3.196p ps=19.48u pd=19.48u
 rconvr vdddr convlr 1k
 rrstr rstilr 0 1k
-xupcr vddr vdddr 0 convlr convr level_up
-xuprr vddr vdddr 0 rstilr rstir level_up
+xupcr vddr_ls vdddr 0 convlr convr level_up
+xuprr vddr_ls vdddr 0 rstilr rstir level_up
 xdetr vddr 0 vdddr pbr convr rstir convhr rstihr vddd_detect
 
 * loads
@@ -68,16 +69,19 @@ xwclk clk 0 cparasitic c=40f
 
 * operating point aids
 * the up-shifters of the steady set start in their worst states for a missing vddd, conv high and rsti
-* low; the ramp set starts at zero supply with every node floating, so each node gets 10 TOhm to ground
+* low, and the detector's schmitt trigger in its state for a missing vddd, ok low; without the trigger's
+* state the operating point failed at slow_cold (gmin stepping, source stepping and the transient one).
+* The ramp set starts at zero supply with every node floating, so each node gets 10 TOhm to ground
 .option rshunt=1e13
-.ic v(xupc.hn)=0 v(xupc.hp)={vdd} v(xupr.hn)={vdd} v(xupr.hp)=0
+.ic v(xupc.hn)=0 v(xupc.hp)={vdd} v(xupr.hn)={vdd} v(xupr.hp)=0 v(conv)={vdd} v(rsti)=0
++ v(xdet.ok)=0 v(xdet.okb)={vdd}
 
 .control
 set num_threads=1
 
 * supply cases
 save v(vdd) v(vddd) v(clkd) v(conv) v(rsti) v(convh) v(rstih) v(xdet.ok)
-+ v(vddr) v(vdddr) v(convhr) v(rstihr) v(xdetr.ok)
++ v(vddr) v(vdddr) v(convhr) v(rstihr) v(xdetr.ok) i(vlsr)
 tran 1u 2.05m 0 1u
 let half = 0.5*v(vdd)[0]
 
@@ -137,6 +141,9 @@ meas tran convhr_max max v(convhr) from=0 to=100u
 meas tran gap_max max gap from=$&t_up to=100u
 let convh_vdd_ramp_max_v = convhr_max
 let rstih_vdd_ramp_gap_v = gap_max
+* both up-shifters' vdd current with vddd still missing, from 30 us after the ramp
+meas tran i_lsr avg i(vlsr) from=50u to=100u
+let idd_shifters_vdd_ramp_ua = i_lsr*1e6
 meas tran t_okr when v(xdetr.ok)=$&half fall=1 td=300u
 meas tran vddd_thf find v(vdddr) at=$&t_okr
 let vddd_th_fall_v = vddd_thf
@@ -144,7 +151,7 @@ let vddd_th_fall_v = vddd_thf
 print conv_start_v rsti_start_v convh_vddd_off_max_v rstih_vddd_off_min_v clkd_vddd_off_max_v
 print vddd_th_v vddd_th_fall_v convh_ramp_max_v rstih_ramp_min_v
 print core_off_us convh_core_off_max_v rstih_core_off_min_v convh_both_off_max_v rstih_both_off_min_v
-print convh_vdd_ramp_max_v rstih_vdd_ramp_gap_v
+print convh_vdd_ramp_max_v rstih_vdd_ramp_gap_v idd_shifters_vdd_ramp_ua
 
 * delays and currents
 alterparam slow=0
