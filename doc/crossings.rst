@@ -220,7 +220,7 @@ The channel transient has no row of its own. As a check of the run, its reading 
 Level shifters and the VDDD detector
 ------------------------------------
 
-The converter's level shifters see their worst pairs of supplies at two of the crossings: ss_cold_high holds VDD at 3.6 V against VDDD at 1.08 V, where the up-shifter's pull-downs at 1.08 V fight the cross-coupled pair at 3.6 V, and ff_hot_low holds VDD at 2.7 V against VDDD at 1.32 V. benches/comparator.sp ran there as `signoff sim build/crossings/crossings.toml comparator --corner ss_cold_high,ff_hot_low -j 2` on the tree of commit d0bb1eb. benches/level_shift.sp is not a bench of signoff/talus.toml, so it was run by hand once at each of the three corners and the two crossings, as the committed deck with the corner's kit libraries, temperature, VDD and VDDD and the [spice] options of signoff/talus.toml put ahead of it, on the same tree. Its steady set starts the CONV up-shifter high and the RSTI one low with VDDD at 0 V, ramps VDDD up over 1 ms from 200 µs, disables the core at 1.25 ms and removes VDDD at 1.95 ms; its ramp set raises VDD from 0 with VDDD missing and ramps VDDD down again.
+The converter's level shifters see their worst pairs of supplies at two of the crossings: ss_cold_high holds VDD at 3.6 V against VDDD at 1.08 V, where the up-shifter's pull-downs at 1.08 V fight the cross-coupled pair at 3.6 V, and ff_hot_low holds VDD at 2.7 V against VDDD at 1.32 V. benches/comparator.sp ran there as `signoff sim build/crossings/crossings.toml comparator --corner ss_cold_high,ff_hot_low -j 2` on the tree of commit d0bb1eb. benches/level_shift.sp, a bench of signoff/talus.toml with no row, ran on the tree of commit dc62270 as `signoff sim signoff/talus.toml level_shift --corner tt,slow_cold,fast_hot -j 3` and `signoff sim build/crossings/crossings.toml level_shift --corner ss_cold_high,ff_hot_low -j 2`. Its steady set starts the CONV up-shifter high and the RSTI one low with VDDD at 0 V, ramps VDDD up over 1 ms from 200 µs, disables the core at 1.25 ms and removes VDDD at 1.95 ms; its ramp set raises VDD from 0 in 20 µs with VDDD missing and both logic pins at 0 V, reads both up-shifters' VDD current from 50 to 100 µs, and ramps VDDD up and down again.
 
 .. list-table::
    :header-rows: 1
@@ -234,53 +234,59 @@ The converter's level shifters see their worst pairs of supplies at two of the c
      - CONVH with VDDD at 0 V
      - CONVH while VDD ramps
      - shifters and detector, µA
+     - up-shifters after the VDD ramp, VDDD missing, nA
    * - tt
      - 3.21
      - 4.20
-     - 3.23
+     - 3.62
      - 2.72
-     - 0.646 V, 0.574 V
+     - 0.646 V, 0.573 V
      - 1.1 nV
      - 41 mV
-     - 0.0147
+     - 0.0145
+     - 0.125
    * - slow_cold
      - 5.04
      - 3.05
-     - 4.52
+     - 4.98
      - 3.34
-     - 0.705 V, 0.639 V
+     - 0.704 V, 0.638 V
      - 11 pV
      - 48 mV
-     - 0.0112
+     - 0.0111
+     - 0.101
    * - fast_hot
      - 2.56
      - 5.46
-     - 2.41
+     - 2.83
      - 2.37
      - 0.571 V, 0.489 V
      - 64 nV
      - 27 mV
-     - 0.0476
+     - 0.0474
+     - 0.227
    * - ss_cold_high
      - 5.18
      - 3.56
-     - 4.21
+     - 4.57
      - 3.41
-     - 0.707 V, 0.640 V
+     - 0.706 V, 0.640 V
      - 20 pV
      - 49 mV
-     - 0.0116
+     - 0.0114
+     - 0.013
    * - ff_hot_low
      - 2.54
      - 4.81
-     - 2.79
+     - 3.32
      - 2.16
-     - 0.569 V, 0.488 V
+     - 0.568 V, 0.487 V
      - 36 nV
-     - 27 mV
-     - 0.0466
+     - 26 mV
+     - 0.0464
+     - 0.155
 
-The comparator decided every case correctly at both crossings (decision_errors = 0) and drew 0.054 µA and 0.034 µA. RSTIH stayed at VDD in every case with VDDD missing. CONVH peaks at 27 to 49 mV while VDD itself is still under a device threshold, and never reaches the converter's switches. The level shifters met their delays (50 ns up, 20 ns down) with a wide margin at both pairs, so no crossing row was added. The comparator figures at tt, slow_cold and fast_hot are from the CI run of commit d0bb1eb, which ran the comparator bench at those corners.
+The comparator decided every case correctly at both crossings (decision_errors = 0) and drew 0.054 µA and 0.034 µA. RSTIH stayed at VDD in every case with VDDD missing. CONVH peaks at 26 to 49 mV while VDD itself is still under a device threshold, and never reaches the converter's switches. With VDDD missing after the VDD ramp, both up-shifters draw 0.013 to 0.23 nA from VDD. The level shifters met their delays (50 ns up, 20 ns down) with a wide margin at both pairs, so no crossing row was added. The comparator figures at tt, slow_cold and fast_hot are from the CI run of commit d0bb1eb, which ran the comparator bench at those corners.
 
 Branch ratio runs of the first core
 -----------------------------------

@@ -1,9 +1,9 @@
 .. This file is written by scripts/datasheet.py from build/signoff/talus and build/signoff/filter_core; make datasheet writes it again.
 
-.. |run| replace:: the timed clean-clone .ci/run of commit c4ed450
-.. |core_run| replace:: the timed clean-clone .ci/run of commit c4ed450
+.. |run| replace:: the timed clean-clone .ci/run of commit dc62270
+.. |core_run| replace:: the timed clean-clone .ci/run of commit dc62270
 
-The figures below come from the timed clean-clone .ci/run of commit c4ed450, as `signoff run` printed them into build/signoff/talus/spec (table.md and values.csv). That run ended SIGNOFF PASS. Its decks hold comparator (schematic), conv_bias (schematic), conv_network (schematic), conv_ota (schematic), filter_core (extracted by the project), level_down (schematic), level_up (schematic), phase_gen (schematic), ptat_core (extracted by the project), vddd_detect (schematic). The corners are tt (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, 0 C, res wcs, cap wcs, hbt wcs), fast_hot (ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs). Min and Max are taken over the three corners, and Typ is the typical corner, or the mean of the samples at tt for the mismatch rows. The channel bench sets its own five temperatures at every corner, and the noise bench runs at 70 C at every corner, because its rows fix that temperature.
+The figures below come from the timed clean-clone .ci/run of commit dc62270, as `signoff run` printed them into build/signoff/talus/spec (table.md and values.csv). That run ended SIGNOFF PASS. Its decks hold comparator (schematic), conv_bias (schematic), conv_network (schematic), conv_ota (schematic), filter_core (extracted by the project), level_down (schematic), level_up (schematic), phase_gen (schematic), ptat_core (extracted by the project), vddd_detect (schematic). The corners are tt (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, 0 C, res wcs, cap wcs, hbt wcs), fast_hot (ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs). Min and Max are taken over the three corners, and Typ is the typical corner, or the mean of the samples at tt for the mismatch rows. The channel bench sets its own five temperatures at every corner, and the noise bench runs at 70 C at every corner, because its rows fix that temperature.
 
 .. list-table::
    :header-rows: 1
@@ -121,12 +121,12 @@ The figures below come from the timed clean-clone .ci/run of commit c4ed450, as 
      - met on the schematic
    * - Supply current at 3.3 V and 27 C
      - at most 35
-     - 33.109
+     - 33.107
      - not run
      - not run
-     - 33.109
-     - 33.109
-     - 33.109
+     - 33.107
+     - 33.107
+     - 33.107
      - µA
      - met on the schematic
    * - PTAT core start-up from enable
@@ -221,32 +221,32 @@ The figures below come from the timed clean-clone .ci/run of commit c4ed450, as 
      - met on the schematic
    * - Largest integrator state about VCM during a conversion, both integrators, the reading at 0 C
      - at most 0.5
-     - 0.16357
+     - 0.16356
      - not run
      - not run
-     - 0.16357
-     - 0.16357
-     - 0.16357
+     - 0.16356
+     - 0.16356
+     - 0.16356
      - V
      - met on the schematic
    * - Largest integrator state about VCM during a conversion, the reading at 0 C
      - at most 0.5
      - not run
-     - 0.16303
+     - 0.16302
      - not run
-     - 0.16303
+     - 0.16302
      - not run
-     - 0.16303
+     - 0.16302
      - V
      - met on the schematic
    * - Largest integrator state about VCM during a conversion, the reading at 70 C
      - at most 0.5
      - not run
      - not run
-     - 0.24763
-     - 0.24763
+     - 0.24761
+     - 0.24761
      - not run
-     - 0.24763
+     - 0.24761
      - V
      - met on the schematic
    * - Channel and converter: code against the ideal loop on the output and VBE1 that the run sampled
@@ -280,11 +280,11 @@ The figures below come from the timed clean-clone .ci/run of commit c4ed450, as 
      - —
      - met
 
-These rows were not met in the timed clean-clone .ci/run of commit c4ed450:
+These rows were not met in the timed clean-clone .ci/run of commit dc62270:
 
 - Output noise at 70 C, Bode estimate, stretch: 0.089535 C at tt temp=70, 0.088209 C at slow_cold temp=70, 0.091109 C at fast_hot temp=70, against at most 0.05 C (missed (stretch)). It is a stretch row and gates nothing.
 
-The filter core's own configuration was run in the timed clean-clone .ci/run of commit c4ed450 (build/signoff/filter_core), which ended SIGNOFF PASS. Its decks hold filter_core (extracted by Magic).
+The filter core's own configuration was run in the timed clean-clone .ci/run of commit dc62270 (build/signoff/filter_core), which ended SIGNOFF PASS. Its decks hold filter_core (extracted by Magic).
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +311,7 @@ The filter core's own configuration was run in the timed clean-clone .ci/run of 
      - deg
      - met
 
-Every row of this configuration was met in the timed clean-clone .ci/run of commit c4ed450.
+Every row of this configuration was met in the timed clean-clone .ci/run of commit dc62270.
 
 Further figures printed by the benches of the same runs follow, each by its bench and its name, which ends in its unit. They have no row of their own. The clock bench reads the settled output at 90, 100 and 110 kHz from a precharge at the corner's temperature and supply, and the loop figures come from the filter core's configuration.
 

@@ -179,12 +179,12 @@ The channel with its first 3 µA core was run in CI on a clean clone, and the pl
      - Converter current. With a conversion running, the channel's 31.0 µA plus a VBE leg of its own, the converter's bias and two 4 µA OTAs came to about 48 µA against the 35 µA row, and an idd bench run with the converter off could not see it.
      - breaks a binding row
      - The converter samples VBE1 and has no transistor of its own in the core. Converter at most 3 µA, converter mode at most 34.5 µA, and the idd bench prints the larger mode with VDD's and VDDD's currents added.
-     - Row idd in the timed clean-clone .ci/run of commit c4ed450, which prints the three cases: channel mode with VDDD at 0 V 30.78 µA, channel mode with VDDD present 30.79 µA, converting 33.11 µA (VDD's and VDDD's currents added), against 35 µA and the mode's budget of 34.5 µA.
+     - Row idd in the timed clean-clone .ci/run of commit dc62270, which prints the three cases: channel mode after a VDD ramp from 0 V with VDDD at 0 V 30.74 µA, channel mode with VDDD present 30.79 µA, converting 33.11 µA (VDD's and VDDD's currents added), against 35 µA and the mode's budget of 34.5 µA.
    * - 25
      - Missing VDDD. With VDDD at 0 V the CONV up-shifter's cross-coupled pair keeps whatever state the VDD ramp left, and a CONV that comes up high turns the converter on in channel mode.
      - breaks a binding row
      - A VDDD detector on the VDD side holds CONVH low and RSTI high while VDDD is missing.
-     - The idd bench's first case: VDDD at 0 V for three cycles with the converter in place, CONVH low and 30.78 µA (timed clean-clone .ci/run of commit c4ed450). benches/level_shift.sp, run by hand at every corner and both crossings, starts the CONV up-shifter high with VDDD missing and holds CONVH low (doc/crossings.rst).
+     - The idd bench's power-up case: VDD from 0 V in 5 µs with VDDD and the logic's pins at 0 V and no initial condition, five cycles, CONVH low, RSTIH high and 30.74 µA (timed clean-clone .ci/run of commit dc62270). The level_shift bench, outside CI at every corner and both crossings, starts the CONV up-shifter high with VDDD missing and holds CONVH low (doc/crossings.rst).
    * - 26
      - Faults on a drawn core. Once the benches simulate the extraction of the clean GDS, a fault patched into the schematic alone no longer reaches them.
      - planted faults would pass
@@ -224,7 +224,25 @@ The channel with its first 3 µA core was run in CI on a clean clone, and the pl
      - Stale lines. (7/8)·I·RE is about 150 µV at 6 µA, not 74 µV; the CLK down-shifter's current had no budget; the first integrator's offset is not shaped by an incremental loop.
      - minor
      - The emitter-resistance figure is corrected in row 23 and in tests/test_model.py (160 µV at 5.9 µA and 31 Ω). The shifters and the detector are budgeted at 0.1 µA together, and the first integrator's offset drift in the converter model.
-     - tests/test_model.py; the model bench prints term_re at about 165 to 250 µV. The level shifters and the detector draw 0.015 µA at tt with CLK toggling (benches/level_shift.sp, hand run). The offset drift waits for the converter model, listed in signoff/pending (conv_model).
+     - tests/test_model.py; the model bench prints term_re at about 165 to 250 µV. The level shifters and the detector draw 0.015 µA at tt with CLK toggling (level_shift bench at tt, outside CI). The offset drift waits for the converter model, listed in signoff/pending (conv_model).
+
+Findings after the converter mode's release
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Up-shifter latch without VDDD: after a VDD ramp hn floated, its output inverter conducted, and idd read 79 µA at tt.
+     - breaks a binding row
+     - An NMOS cross-coupled pair completes the latch.
+     - idd power-up case, 30.74 µA (CI run of commit dc62270).
 
 Bench CPU time
 --------------
@@ -271,7 +289,7 @@ The channel transient takes 234 s against the 60 s of the plan, four times over.
 Bench run time after the repairs
 --------------------------------
 
-In the timed clean-clone `.ci/run` of commit c4ed450 (2,275 s, 182 core-minutes, with the converter mode), the channel bench took 786 to 818 s a corner, the settle bench 682 to 695 s, the model bench 207 to 216 s, the supply bench 140 to 151 s, the phases bench 95 to 96 s, idd 189 s, the conv bench 324 to 352 s a conversion, conv_channel 492 s, and inside the fault check the comparator fault's conversion 255 s. Both budgets and the channel bench's run are listed in signoff/pending.
+In the timed clean-clone `.ci/run` of commit dc62270 (1,956 s, 154 core-minutes, with the converter mode), the channel bench took 621 to 655 s a corner, the settle bench 535 to 536 s, the model bench 162 to 165 s, the supply bench 118 to 128 s, the phases bench 69 to 83 s, idd 335 s with its power-up case, the conv bench 267 to 281 s a conversion, conv_channel 448 s, and inside the fault check the comparator fault's conversion 302 s. The run of commit c4ed450 took 2,275 s, with the channel bench at 786 to 818 s a corner on the same channel decks. Both budgets and the channel bench's run are listed in signoff/pending.
 
 
 The times below are wall seconds of each run in the timed `.ci/run` on a clean clone of commit 1320081 with an empty HOME, with signoff running six benches side by side on an 8-core machine of the project's kind and the extracted filter core. The whole `.ci/run` took 1,257 s of wall time and 107 core-minutes of user time, and the talus configuration's spec group 1,107 s. The run of commit 8c930b3 before it, with four benches side by side, took 1,893 s with the channel runs at 803 to 833 s.

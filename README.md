@@ -20,7 +20,7 @@ The filter is the low-pass of Fig. 5 of Enz, Krummenacher and Boukhayma, "Simple
 
 Both analog cores are drawn, and each signs off on its own configuration with zero DRC errors and an LVS match. The filter core (doc/filter_core_layout.png, 290,239 µm² with 119,771 µm² of MIM) holds the phase margin row on its extraction in signoff/filter_core.toml. The PTAT core (doc/ptat_core_layout.png, 24,323 µm², 319.7 × 76.1 µm) holds the start-up row on the core alone, extracted, with the filter core's schematic as its load, in signoff/ptat_core.toml. Its nine npn13G2 sit in a 3 × 3 array with Q1 in the centre, and the project's matching script reads 0 µm between Q1's emitter and the centroid of the eight Q2 emitters and between the centroids of the two mirror branches (limit 0.5 µm each). Every bench of signoff/talus.toml simulates both cores from Magic's extractions with identical fingers merged (scripts/merge_fingers.py), and the phase generator from its schematic with its wire loads.
 
-The figures below are printed by `signoff run` as `.ci/run` calls it, in a timed run of `.ci/run` on a clean clone of commit c4ed450 with an empty HOME on an 8-core machine of the project's kind, which took 2,275 s (182 core-minutes), over the 30 minutes and 150 core-minutes that the project allows (below). All three configurations ended SIGNOFF PASS, and all seven planted faults were caught. The Netlists column says how the blocks of each row were simulated. The commit after it changes only documents.
+The figures below are printed by `signoff run` as `.ci/run` calls it, in a timed run of `.ci/run` on a clean clone of commit dc62270 with an empty HOME on an 8-core machine of the project's kind, which took 1,956 s (154 core-minutes), over the 30 minutes and 150 core-minutes that the project allows (below). All three configurations ended SIGNOFF PASS, and all seven planted faults were caught. The Netlists column says how the blocks of each row were simulated. The commit after it changes only documents.
 
 | Row | Limit | tt (3.3 V, 27 C) | slow_cold (ss, 2.7 V, 0 C) | fast_hot (ff, 3.6 V, 70 C) | Netlists | State |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below are printed by `signoff run` as `.ci/run` calls it, in a timed
 | bode_phase1: phase 1 .noise against the Bode value, worst of C1, C2 and the sampling capacitor, 70 C | at most 20 % | 4.76 % | 6.90 % | 2.53 % | both cores extracted, phases held | met |
 | bode_phase2: phase 2 .noise against the Bode value, 70 C | at most 20 % | 4.06 % | 3.83 % | 4.24 % | both cores extracted, phases held | met |
 | supply: sensitivity, 2.7 to 3.6 V | at most 0.5 C/V | 0.162 C/V | 0.202 C/V | 0.136 C/V | both cores extracted, phase generator schematic | met |
-| idd: supply current at 3.3 V, the larger of channel mode with VDDD at 0 V, channel mode with VDDD present and converting (VDD and VDDD added) | at most 35 µA | 33.11 µA converting (30.78 µA and 30.79 µA in channel mode) | not run (tt only) | not run (tt only) | both cores extracted, phase generator and converter schematic | met |
+| idd: supply current at 3.3 V, the larger of channel mode after a VDD ramp from 0 V with VDDD at 0 V, channel mode with VDDD present and converting (VDD and VDDD added) | at most 35 µA | 33.11 µA converting (channel mode 30.74 µA after the ramp with VDDD at 0 V, 30.79 µA with VDDD present) | not run (tt only) | not run (tt only) | both cores extracted, phase generator and converter schematic | met |
 | core_startup: PTAT core start from EN, phases idle | at most 1000 µs | 8.78 µs | 11.13 µs | 8.82 µs | both cores extracted, phase generator schematic (talus); 8.86, 11.17 and 8.84 µs on the extracted core alone with the filter core's schematic as load (ptat_core) | met |
 | settle: OUT within 0.1 C of final after EN | at most 1000 µs | 455 µs | 484 µs | 454 µs | both cores extracted, phase generator schematic | met |
 | phase_margin: OTA in the transfer phase, real load | at least 60° | 90.7° | 91.2° | 90.4° | both cores extracted, phases held (talus); 90.7°, 91.2° and 90.4° on Magic's filter core extraction with the PTAT core's schematic (filter_core) | met |
@@ -46,7 +46,7 @@ The figures below are printed by `signoff run` as `.ci/run` calls it, in a timed
 
 Other figures of the same run: OUT − VCM reads 50.052 mV at 0 C and 63.615 mV at 70 C at tt, 11.9 C high at 70 C before trim (the npn13G2 card's emission coefficient, below); the core draws 13.3 µA at tt with 55.24 mV of ΔVBE and 1.47 µA at IBIAS; the OTA has 85.2 dB of DC gain and a unity-gain frequency of 235 kHz in the transfer phase at tt; the phase generator's non-overlap gap is 21.3 ns at tt (18.0 ns at fast_hot, 25.9 ns at slow_cold), with the early phases leading by 7.4 ns. The clock bench prints beside the shift how far VBE1 − VBE2 moves over the last microsecond of each phase: at 110 kHz 0.049 C at tt and 0.099 C at slow_cold in P2. The core's part of the clock row, budgeted at 0.05 C, reads 0.067 C at slow_cold and stands in signoff/pending with three recorded attempts (doc/design_notes.rst, "Reading follows the clock period"). signoff/pending also lists what the converter mode still lacks (its model, its flow and its drawn core) and the run-time misses below. The planted faults are caught: the dead start-up leg and the short emitter, which now patch layout/ptat_core.py with the schematic and are extracted again in the faulted copy, read as never started (startup_us at its 1,000,000 µs mark) and a model row of 22.66 to 22.75 C; the lost non-overlap reads 22 sequence violations; the PTAT core's swapped Q1 moves Q1 10.99 µm from the centroid of Q2, which the matching script reports; and the filter core's missing substrate ties fail the LU.b script. The project's LU.b and wide-metal spacing scripts find no violation in either core. The corner crossings are in doc/crossings.rst.
 
-In the same run a channel bench run took 786 to 818 s at a corner, over its 12-minute budget, the settle bench 682 to 695 s, the model bench 207 to 216 s, the conv bench's conversions 324 to 352 s (255 s inside the comparator fault) and conv_channel 492 s; the whole run took 2,275 s and 182 core-minutes. The channel runs took 476 to 493 s in the run of commit 57f8987. A single channel_point transient at tt took 164 s with the next stage's new P2 switch and 181 s with it held off, side by side during this run, so that switch is not the cause, and the cause of the slower channel runs was not found. The converter's benches (conv, conv_channel, idd and the comparator fault) took 33 core-minutes. Both misses are listed in signoff/pending. doc/design_review.rst lists every bench. The datasheet's table and plots (doc/datasheet_table.rst and doc/datasheet_*.png) are drawn from this run by scripts/datasheet.py.
+In the same run a channel bench run took 621 to 655 s at a corner, inside its 12-minute budget, the settle bench 535 to 536 s, the model bench 162 to 165 s, the conv bench's conversions 267 to 281 s (302 s inside the comparator fault), conv_channel 448 s and idd 335 s; the whole run took 1,956 s and 154 core-minutes. The channel runs took 786 to 818 s in the run of commit c4ed450 on the same channel decks, so a channel run's time moves by about a fifth from one run to the next and its margin under 12 minutes is thin. The converter's benches (conv, conv_channel, idd and the comparator fault) took 32 core-minutes. signoff noted that the operating points of the settle and phases benches at tt were found only by ngspice's transient fallback; those decks are the same as in the run of commit c4ed450, and their rows were met. The misses of run time are listed in signoff/pending. doc/design_review.rst lists every bench. The datasheet's table and plots (doc/datasheet_table.rst and doc/datasheet_*.png) are drawn from this run by scripts/datasheet.py.
 
 doc/channel_tt.png is drawn by `make plots` from the settle bench at tt of the CI run of commit eabbef1, on the first schematic: the non-overlapping phases at the sixth P1 after EN, the core's start and OUT settling from reset.
 
@@ -84,11 +84,11 @@ as a 16-bit code after N = 32·2^NSEL clock cycles. α·C_u (six units of 1/3 pF
 | RESULT[15:0] | output | VDDD logic | the last code, Σ over n of Σ over k ≤ n of b_k, at most N(N + 1)/2 |
 | DONE | output | VDDD logic | high from the end of a conversion until the next one starts |
 
-A conversion starts at the first falling edge of CLK at which START is high: CONV rises and RSTI stays high for one cycle, which empties both integrators in that cycle's P1 and holds b at 0. The bits of the next N falling edges are counted, the first of them the 0 held by RSTI, and at the last one RESULT is loaded, DONE rises and CONV falls. The logic samples b at the falling edge of CLK, midway between two decisions. A detector of VDDD on the VDD side, biased from the core's mirror line, holds CONVH low and RSTIH high while VDDD is under about 0.6 V, so a missing or late VDDD never turns the converter on.
+A conversion starts at the first falling edge of CLK at which START is high: CONV rises and RSTI stays high for one cycle, which empties both integrators in that cycle's P1 and holds b at 0. The bits of the next N falling edges are counted, the first of them the 0 held by RSTI, and at the last one RESULT is loaded, DONE rises and CONV falls. The logic samples b at the falling edge of CLK, midway between two decisions. A detector of VDDD on the VDD side, biased from the core's mirror line, holds CONVH low and RSTIH high while VDDD is under about 0.6 V, so a missing or late VDDD never turns the converter on. Each up-shifter's latch has cross-coupled pairs to both rails, so with VDDD missing or late its nodes sit at the rails and both shifters draw under 0.3 nA from VDD (doc/crossings.rst).
 
 One conversion at tt of the converter alone, at each end of the channel's range: `make conv` (about 5 minutes, two runs side by side). The logic bench alone: `make rtl` and `python3 -m talus.logic_bench`.
 
-The converter's rows are in the results table above, from the same run. At every corner the conversion at N = 32 gives the ideal loop's code on the same inputs: 152 for the channel's reading at 0 C (OUT − VCM = 50.05 mV, VBE1 = 743.4 mV, μ = 0.2877) at tt and slow_cold, and 193 for its reading at 70 C (63.61 mV, 662.2 mV, μ = 0.3656) at fast_hot, with the integrator states within 0.25 V of VCM. The whole channel with the converter, from a precharged filter at tt and 27 C, sampled 55.20 mV and 712.5 mV and returned 167 where the ideal loop gives 168 (μ = 0.3173, 0.3173 × 528 = 167.6). Converting, the channel and converter draw 33.11 µA from VDD and 1.8 nA from VDDD, against the mode's budget of 34.5 µA; in channel mode they draw 30.78 µA with VDDD at 0 V and 30.79 µA with it present. The logic's own VDDD current is not simulated (d_cosim draws none). Both planted faults of the mode are caught in the run's fault check: the swapped comparator inputs (tests/faults/swapped_comparator.patch) fail conv_code_hot, and the second accumulator adding the bit (tests/faults/acc2_adds_bit.patch) fails logic_failures.
+The converter's rows are in the results table above, from the same run. At every corner the conversion at N = 32 gives the ideal loop's code on the same inputs: 152 for the channel's reading at 0 C (OUT − VCM = 50.05 mV, VBE1 = 743.4 mV, μ = 0.2877) at tt and slow_cold, and 193 for its reading at 70 C (63.61 mV, 662.2 mV, μ = 0.3656) at fast_hot, with the integrator states within 0.25 V of VCM. The whole channel with the converter, from a precharged filter at tt and 27 C, sampled 55.20 mV and 712.5 mV and returned 167 where the ideal loop gives 168 (μ = 0.3173, 0.3173 × 528 = 167.6). Converting, the channel and converter draw 33.11 µA from VDD and 1.8 nA from VDDD, against the mode's budget of 34.5 µA; in channel mode they draw 30.74 µA after VDD rises from 0 V with VDDD at 0 V and the logic's pins at 0 V, and 30.79 µA with VDDD present. The logic's own VDDD current is not simulated (d_cosim draws none). Both planted faults of the mode are caught in the run's fault check: the swapped comparator inputs (tests/faults/swapped_comparator.patch) fail conv_code_hot, and the second accumulator adding the bit (tests/faults/acc2_adds_bit.patch) fails logic_failures.
 
 Outside CI, the comparator bench (`make bench BENCH=comparator`) reads decisions within 3.2 ns at tt, 5.0 ns at slow_cold and 2.6 ns at fast_hot of the fall of P2E for 1 to 500 mV of either sign, against 10 ns, with 0.03 to 0.06 µA of supply current (the CI run of commit d0bb1eb, which still ran it), and doc/crossings.rst gives it and the level shifters at the worst pairs of supplies. The conv bench's runs take about 5 minutes against the 4 minutes of a bench that a fault reruns, and each corner converts one end of the range; both are listed in signoff/pending.
 
