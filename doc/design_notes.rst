@@ -88,7 +88,7 @@ Sampler plate after it was emptied to VCM
    Once the next stage empties its 2 pF to VCM in P2, two operating points of the CI run of commit d0bb1eb failed in Q2: the settle deck at tt (EN low, every phase low, the plate on two off switches) and the model bench's first held operating point at slow_cold (P2 held, the plate on its VCM switch), which fell back to a transient one. The same decks found their operating points with the plate given VCM as a first guess (.nodeset), and the model deck also with itl1 = 2000 (hand runs of the CI run's decks). The settle deck and the held netlist of the noise and model benches now carry the guess.
 
 Up-shifter latch floating without VDDD
-   The idd bench's channel-mode case with VDDD at 0 V started from an operating point at full supply and read 30.78 µA (CI run of commit c4ed450). From a VDD ramp the same case reads 79.03 µA at tt (idd bench, VDD from 0 V in 5 µs, VDDD at 0 V, CONV and RSTI at 0 V, five cycles from 60 µs, on the tree of commit 7b613f0 with the power-up case added). The input inverter of level_up runs on VDDD, so with VDDD missing both pull-downs are off and only the weak PMOS pair defines the latch, which can hold a node high but not low: a lone shifter came up with hp at VDD and hn at 1.91 V, and its output inverter drew 24.4 µA at tt (a scratch deck, VDD from 0 V in 5 µs); the level_shift deck's ramp set, with its new current reading, read 24.05 µA for both shifters at slow_cold on the same tree. A cross-coupled NMOS pair of the PMOS pair's size (0.3/2 µm) now holds the low node, so hn and hp sit at the rails with VDDD missing or late. The power-up case reads 30.74 µA and the row 33.11 µA (converting) at tt in the timed clean-clone .ci/run of commit dc62270, and the ramp set 0.13 nA at tt, 0.10 nA at slow_cold and 0.23 nA at fast_hot for both shifters. The up-shifter's worst delay rose from 3.23 to 3.62 ns at tt and from 4.21 to 4.57 ns at ss_cold_high (level_shift deck at the corners and crossings on the trees of commits d0bb1eb and dc62270, doc/crossings.rst). The lone shifter came up with hn at VDD and its output at 0 V at the three corners. The steady set's operating point with the CONV shifter started high then failed at slow_cold (gmin stepping, source stepping and the transient operating point) and was found once the detector's Schmitt trigger was also given its state for a missing VDDD (ok low) in the .ic.
+   The idd bench's channel-mode case with VDDD at 0 V started from an operating point at full supply and read 30.78 µA (CI run of commit c4ed450). From a VDD ramp the same case reads 79.03 µA at tt (idd bench, VDD from 0 V in 5 µs, VDDD at 0 V, CONV and RSTI at 0 V, five cycles from 60 µs, on the tree of commit 7b613f0 with the power-up case added). The input inverter of level_up runs on VDDD, so with VDDD missing both pull-downs are off and only the weak PMOS pair defines the latch, which can hold a node high but not low: a lone shifter came up with hp at VDD and hn at 1.91 V, and its output inverter drew 24.4 µA at tt (a scratch deck, VDD from 0 V in 5 µs); the level_shift deck's ramp set, with its new current reading, read 24.05 µA for both shifters at slow_cold on the same tree. A cross-coupled NMOS pair of the PMOS pair's size (0.3/2 µm) now holds the low node, so hn and hp sit at the rails with VDDD missing or late. The power-up case reads 30.74 µA and the row 33.11 µA (converting) at tt in the timed clean-clone .ci/run of commit dc62270, and the ramp set 0.13 nA at tt, 0.10 nA at slow_cold and 0.23 nA at fast_hot for both shifters. The up-shifter's worst delay rose from 3.23 to 3.62 ns at tt and from 4.21 to 4.57 ns at ss_cold_high (level_shift deck at the corners and crossings on the trees of commits d0bb1eb and dc62270, doc/crossings.rst). The lone shifter came up with hn at VDD and its output at 0 V at the three corners. In the waveform of the power-up channel (a copy of the idd deck at tt that writes its VDD current, OUT, CONVH and RSTIH), the current reads 30.69 to 30.75 µA in each cycle from 40 µs, while OUT is still rising from 0.827 V to 0.842 V over the judged window toward its settled value, and CONVH peaks at 95 mV only during the VDD ramp, before the core is biased, and stays under 0.31 mV after it. The steady set's operating point with the CONV shifter started high then failed at slow_cold (gmin stepping, source stepping and the transient operating point) and was found once the detector's Schmitt trigger was also given its state for a missing VDDD (ok low) in the .ic.
 
 Power-up case beside d_cosim
    The idd bench's power-up case was first a second transient after alterparam and reset, with vddd set to 0 so that the logic's bridges drove 0 V. After the reset, d_cosim reported mismatched XSPICE/co-simulator input counts (6/0) and output counts (19/0), which signoff counts as a failed run. The case is now a second channel in the same transient, with supplies, EN, VCM and the logic's pins of its own and only the clock source shared, and the bench took 335 s at tt in the timed clean-clone .ci/run of commit dc62270 against 189 s in that of commit c4ed450.
